@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, tests and benches of the tdc macro
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+RTL     := $(wildcard rtl/*.sv)
+
+.PHONY: all build test convert transfer signoff neartap clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# logic
+# ------------------------------------------------------------------------------
+
+build: build/logic/tdc_logic.vvp build/logic/tdc_logic_cells.spice
+
+build/logic/tdc_logic.vvp: $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s tdc_logic_cosim -o $@ $(RTL)
+
+build/logic/tdc_logic_cells.spice: $(RTL) synth/tdc_logic.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c synth/tdc_logic.tcl
+
+# ------------------------------------------------------------------------------
+# tests and benches
+# ------------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole converter at typical over a few intervals
+convert: build
+	$(PYTHON) -m tdc.convert
+
+# the whole transfer bench at typical, as signoff runs it
+transfer: build
+	$(PYTHON) -m tdc.transfer
+
+signoff: build
+	$(SIGNOFF) run signoff/tdc.toml
+
+# stop stepped by 0.1 ps over +-2 ps around one coarse tap
+neartap: build
+	$(PYTHON) -m tdc.neartap
+
+clean:
+	rm -rf build

@@ -1,0 +1,196 @@
+# ------------------------------------------------------------------------------
+# converter.py  whole-converter deck: pins, stimulus, probes
+# ------------------------------------------------------------------------------
+"""Deck of the whole macro (tdc_top) with the bench's drivers and probes.
+
+Times are in seconds. Conversion k starts at the rising edge of ref at
+start(k); its code is registered at start(k + 1) and read 3 ns later.
+"""
+
+import dataclasses
+import os
+from pathlib import Path
+
+from tdc import spice
+
+PERIOD = 31.25e-9
+HALF = PERIOD / 2
+FIRST_FALL = 10e-9
+RESET_END = 4e-9
+EDGE = 40e-12
+DCO_PERIOD = 417e-12
+DCO_HIGH = 200e-12
+READ_DELAY = 3e-9
+GRID_STEP = 10e-12
+ACTIVE = (-0.3e-9, 6e-9)
+COARSE_STEP = 100e-12
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+UPPER_LEVELS = ["cdl", "fdl", "tdc_core", "tdc_top"]
+
+
+@dataclasses.dataclass
+class Period:
+    """One reference period. kind: dco (a running DCO whose first edge after ref
+    falls interval_ps later, driven for 1.25 ns either side of ref), run (the
+    same DCO driven through the whole period), single (one stop pulse), none
+    (no stop), before (one stop pulse that ends before ref rises)."""
+
+    kind: str
+    interval_ps: float = 0.0
+
+
+def start(k):
+    return FIRST_FALL + HALF + k * PERIOD
+
+
+def read_time(k):
+    return start(k + 1) + READ_DELAY
+
+
+def stop_time(period, k):
+    return start(k) + period.interval_ps * 1e-12
+
+
+def ref_pwl(periods):
+    points = [(0.0, "vdd"), (FIRST_FALL, "vdd"), (FIRST_FALL + EDGE, 0.0)]
+    for k in range(len(periods) + 1):
+        rise = start(k)
+        points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + HALF, "vdd"), (rise + HALF + EDGE, 0.0)]
+    return _pwl(points)
+
+
+def stop_pwl(periods):
+    pulses = []
+    for k, period in enumerate(periods):
+        edge = stop_time(period, k)
+        if period.kind == "dco":
+            pulses += [(edge + m * DCO_PERIOD, DCO_HIGH) for m in range(-3, 5)]
+        elif period.kind == "run":
+            first = -int((edge - start(k) + HALF) / DCO_PERIOD)
+            last = int((start(k) + HALF - edge - DCO_HIGH - 2 * EDGE) / DCO_PERIOD) + 1
+            pulses += [(edge + m * DCO_PERIOD, DCO_HIGH) for m in range(first, last)]
+        elif period.kind == "single":
+            pulses.append((edge, 300e-12))
+        elif period.kind == "before":
+            pulses.append((start(k) - 1e-9, 300e-12))
+        elif period.kind != "none":
+            raise ValueError(f"unknown period kind {period.kind!r}")
+    points = [(0.0, 0.0)]
+    for rise, width in sorted(pulses):
+        points += [(rise, 0.0), (rise + EDGE, "vdd"), (rise + width, "vdd"), (rise + width + EDGE, 0.0)]
+    return _pwl(points)
+
+
+def _pwl(points):
+    text = []
+    last = -1.0
+    for time, level in points:
+        if time <= last:
+            raise ValueError(f"PWL times must rise ({time} after {last})")
+        last = time
+        text.append(f"{time:.6e} {{{level}}}" if isinstance(level, str) else f"{time:.6e} {level}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def grid_source(periods):
+    """A PWL on a dummy node with a point every GRID_STEP in the active part of
+    each period. Its breakpoints hold the time step there, while the idle rest
+    of the period runs at COARSE_STEP."""
+    points = []
+    for k in range(len(periods)):
+        begin, end = start(k) + ACTIVE[0], start(k) + ACTIVE[1]
+        count = int(round((end - begin) / GRID_STEP))
+        points += [(begin + n * GRID_STEP, 0.0) for n in range(count + 1)]
+    return [f"vgrid grid 0 {_pwl(points)}", "rgrid grid 0 1k"]
+
+
+def tran(periods, last=None):
+    end = read_time(len(periods) - 1 if last is None else last) + 1e-9
+    return f"tran {GRID_STEP:.3e} {end:.6e} 0 {COARSE_STEP:.3e}"
+
+
+def trim_sources(code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"trim code {code} is outside 0 to 63")
+    return [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(6)]
+
+
+def deck(title, periods, code, folder, logic, control, extra=(), rst_pwl=None, pd_pwl=None, top=None):
+    """The deck text. logic is a file that defines .subckt tdc_logic."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # d_cosim finds the Icarus image by a path relative to the run folder
+    link = folder / "build"
+    if not link.exists():
+        link.symlink_to(spice.ROOT / "build")
+    header = spice.header(folder)
+    netlist = spice.netlist(folder)
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {spice.CIRCUIT / (name + '.sp')}" for name in UPPER_LEVELS]
+    lines += [f".include {logic}", f".include {KIT_CELLS}", ""]
+    dout = " ".join(f"dout{i}" for i in range(8))
+    trim = " ".join(f"trim{i}" for i in range(6))
+    lines += [
+        "* supplies; the drivers have their own so that they do not count",
+        "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vbench vbench 0 {vdd}", "",
+        "* pins through kit buffers, for real edges and source impedance",
+        f"vref_src ref_src 0 {ref_pwl(periods)}",
+        f"vstop_src stop_src 0 {stop_pwl(periods)}",
+        f"vrst_src rst_src 0 {rst_pwl or _pwl([(0.0, 0.0), (RESET_END, 0.0), (RESET_END + EDGE, 'vdd')])}",
+        f"vpd_src pd_src 0 {pd_pwl or '0'}",
+        "xbref ref_src 0 0 vbench vbench ref sky130_fd_sc_hd__buf_4",
+        "xbstop stop_src 0 0 vbench vbench stop sky130_fd_sc_hd__buf_4",
+        "xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
+        "xbpd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2",
+        *trim_sources(code), "",
+        *(top or [f"xtop vdda vddd 0 ref stop pd rst_n {trim} {dout} valid ovr unr tdc_top"]),
+        *[f"cload_{name} {name} 0 5f" for name in dout.split() + ["valid", "ovr", "unr"]],
+        *extra, "",
+        "* time-step control only, not connected to the macro",
+        *grid_source(periods), "",
+        ".option klu",
+        # the bridges make ngspice cut trtol to 1 for the whole circuit, which
+        # triples the time points; the grid already holds the active part
+        ".control", "set num_threads=1", "set xtrtol=7", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def output_probes(k):
+    """meas lines that read conversion k's outputs."""
+    at = read_time(k)
+    return [f"meas tran out{k}_{name} find v({name}) at={at:.6e}"
+            for name in [f"dout{i}" for i in range(8)] + ["valid", "ovr", "unr"]]
+
+
+def core_probes(k):
+    """meas lines that read the held coarse and fine codes of conversion k
+    just before the logic captures them."""
+    at = start(k) + HALF - 0.5e-9
+    return [f"meas tran core{k}_{name} find v(xtop.{name}) at={at:.6e}"
+            for name in [f"c{i}" for i in range(13)] + [f"f{i}" for i in range(32)]]
+
+
+def coarse_index(c):
+    """The tap that the tree passes, by the binary search of the tree and the logic."""
+    if c[6]:
+        if c[9]:
+            return (11 if c[11] else 10) if c[10] else 9
+        return (8 if c[8] else 7) if c[7] else 6
+    if c[3]:
+        return (5 if c[5] else 4) if c[4] else 3
+    return (2 if c[2] else 1) if c[1] else 0
+
+
+def read_core(found, k, supply):
+    """(j, f, under, over) of conversion k from the core probes."""
+    level = lambda name: spice.figure(found, f"core{k}_{name}") > supply / 2
+    c = [level(f"c{i}") for i in range(13)]
+    return coarse_index(c), sum(level(f"f{i}") for i in range(32)), not c[0], c[12]
+
+
+def read_outputs(found, k, supply):
+    """(code, valid, ovr, unr) of conversion k from the printed probes."""
+    level = lambda name: spice.figure(found, f"out{k}_{name}") > supply / 2
+    code = sum(level(f"dout{i}") << i for i in range(8))
+    return code, level("valid"), level("ovr"), level("unr")

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+# power.py  supply current converting and in power-down
+# ------------------------------------------------------------------------------
+"""Supply current of both supplies, with the logic as its synthesised kit
+cells. At tt the converter first converts every period of a 32 MHz ref on a
+running DCO (idd_ua, and the current of each block), then goes into power-down.
+At every other corner only power-down is simulated, after a reset (ipd_ua)."""
+
+import re
+import sys
+
+from tdc import converter, spice
+from tdc.converter import Period
+
+LOGIC = spice.ROOT / "build/logic/tdc_logic_cells.spice"
+CORE = spice.CIRCUIT / "tdc_core.sp"
+TRIM_CODE = 32
+INTERVALS_PS = [40, 120, 200, 280, 90]
+GROUPS = ["front", "cdl", "arb", "cmux", "ta_core", "fdl", "farb"]
+
+
+def split_core():
+    """tdc_core with one supply port per kind of block, so that the bench can
+    read each block's current. Wire capacitors keep their place."""
+    text = CORE.read_text()
+    head = re.search(r"(?m)^\.subckt tdc_core (.*) vdd vss$", text)
+    if not head:
+        raise ValueError("tdc_core.sp has no '.subckt tdc_core ... vdd vss' line")
+    ports = " ".join(f"vdd_{group}" for group in GROUPS)
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith(".subckt tdc_core "):
+            line = f".subckt tdc_core_split {head[1]} {ports} vss"
+        elif line.startswith(".ends tdc_core"):
+            line = ".ends tdc_core_split"
+        elif line.startswith("x"):
+            kind = line.split()[-1]
+            if kind not in GROUPS:
+                raise ValueError(f"tdc_core instance of {kind} has no supply group")
+            line = re.sub(r" vdd vss (\S+)$", rf" vdd_{kind} vss \1", line)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def top_lines(folder):
+    path = folder / "tdc_core_split.sp"
+    path.write_text(split_core())
+    cs = " ".join(f"c{i}" for i in range(13))
+    fs = " ".join(f"f{i}" for i in range(32))
+    trim = " ".join(f"trim{i}" for i in range(6))
+    dout = " ".join(f"dout{i}" for i in range(8))
+    return [f".include {path}",
+            *[f"vblock_{group} vdda vdd_{group} 0" for group in GROUPS],
+            f"xcore ref stop pd sleep {trim} {cs} {fs} {' '.join('vdd_' + group for group in GROUPS)} 0 tdc_core_split",
+            f"xlogic ref pd rst_n {cs} {fs} {dout} valid ovr unr sleep vddd 0 tdc_logic"]
+
+
+def window(first, last):
+    return converter.start(first), converter.start(last + 1)
+
+
+def main():
+    folder = spice.run_folder("build/power")
+    typical = spice.corner() == "tt"
+    supply = spice.vdd()
+    if typical:
+        # the DCO runs through every converting period, as in the loop
+        periods = [Period("run", float(t)) for t in INTERVALS_PS] + [Period("dco", 100.0)] * 4
+        pd_rise = converter.start(len(INTERVALS_PS)) + 20e-9
+        pd = converter._pwl([(0.0, 0.0), (pd_rise, 0.0), (pd_rise + converter.EDGE, "vdd")])
+        converting, sleeping = window(1, len(INTERVALS_PS) - 1), window(len(periods) - 2, len(periods) - 2)
+    else:
+        periods = [Period("dco", 100.0)] * 4
+        pd = "{vdd}"
+        converting, sleeping = None, window(2, 2)
+
+    lines = [converter.tran(periods, last=len(periods) - 2)]
+    spans = {"pd": sleeping} | ({"conv": converting} if converting else {})
+    for name, (begin, end) in spans.items():
+        lines += [f"meas tran ia_{name} avg i(vdda) from={begin:.6e} to={end:.6e}",
+                  f"meas tran id_{name} avg i(vddd) from={begin:.6e} to={end:.6e}"]
+        if name == "conv":
+            lines += [f"meas tran ib_{group} avg i(vblock_{group}) from={begin:.6e} to={end:.6e}" for group in GROUPS]
+
+    text = converter.deck("power: supply current, logic as kit cells", periods, TRIM_CODE, folder, LOGIC, lines,
+                          pd_pwl=pd, top=top_lines(folder))
+    found = spice.values(spice.run(text, folder, "power"))
+
+    # a supply source carries its load current as a negative current
+    if typical:
+        for group in GROUPS:
+            print(f"idd_{group}_ua = {spice.figure(found, f'ib_{group}') * 1e6:.2f}")
+        print(f"idd_analog_ua = {-spice.figure(found, 'ia_conv') * 1e6:.2f}")
+        print(f"idd_logic_ua = {-spice.figure(found, 'id_conv') * 1e6:.2f}")
+        print(f"idd_ua = {-(spice.figure(found, 'ia_conv') + spice.figure(found, 'id_conv')) * 1e6:.2f}")
+    print(f"ipd_analog_ua = {-spice.figure(found, 'ia_pd') * 1e6:.3f}")
+    print(f"ipd_logic_ua = {-spice.figure(found, 'id_pd') * 1e6:.3f}")
+    print(f"ipd_ua = {-(spice.figure(found, 'ia_pd') + spice.figure(found, 'id_pd')) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        sys.exit(f"power: {error}")

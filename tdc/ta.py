@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------------------
+# ta.py  time amplifier bench, trimmed gain and gain error
+# ------------------------------------------------------------------------------
+"""Trim search, then a 13-point sweep of x over +-0.6 t_c in the same session.
+
+Run as python3 -m tdc.ta; prints one 'name = value' figure a line and exits
+non-zero when a simulation, the search or a measurement fails.
+"""
+
+import sys
+
+from tdc import gain, spice, trim
+
+POINTS = range(-6, 7)       # x in tenths of t_c
+FREQUENCY = 32e6            # one conversion a reference period
+
+
+def sweep_tail():
+    """Nutmeg lines that sweep x with the chosen code and print every point."""
+    lines = ["", "* sweep of x with the chosen code"]
+    lines += trim._pwl_vector("sweep_a", ["0"] * len(POINTS))
+    lines += trim._pwl_vector("sweep_b", [f"{step / 10} * t_c" for step in POINTS])
+    stop = trim.START + len(POINTS) * trim.PERIOD
+    lines += ["alter @vsa[pwl] = sweep_a", "alter @vsb[pwl] = sweep_b",
+              f"tran {trim.STEP} {stop:.6e}"]
+    lines += trim._edges(len(POINTS))
+    for index in range(1, len(POINTS) + 1):
+        lines += [f"let sweep_x = x{index}", "print sweep_x", f"let sweep_d = d{index}", "print sweep_d"]
+
+    # one whole period around every conversion, so the recharge is counted
+    begin = trim.START - 1e-9
+    lines += [f"meas tran sweep_charge integ vdda#branch from={begin:.6e} to={begin + len(POINTS) * trim.PERIOD:.6e}"]
+    return lines
+
+
+def figures(found, result):
+    """Every printed figure of the bench, from the session's values."""
+    x = found.get("sweep_x", [])
+    dout = found.get("sweep_d", [])
+    if len(x) != len(POINTS) or len(dout) != len(POINTS):
+        raise spice.SimulationError(f"sweep printed {len(x)} inputs and {len(dout)} outputs, {len(POINTS)} expected")
+    x_ps = [value * 1e12 for value in x]
+    dout_ps = [value * 1e12 for value in dout]
+    sweep = gain.analyse(x_ps, dout_ps)
+
+    charge = -spice.figure(found, "sweep_charge") / len(POINTS)
+    values = {"gain_err_pct": sweep["gain_err_pct"], "gain": sweep["slope"]}
+    values.update({f"gain_{index}": step for index, step in enumerate(sweep["gains"], start=1)})
+    values.update({
+        "trim_code": result.code,
+        "gain_code_below": result.neighbour(-1),
+        "gain_code_above": result.neighbour(1),
+        "target_gain": result.target,
+        "t_c_ps": result.t_c * 1e12,
+        "t_f_ps": result.t_f * 1e12,
+        "alpha_ps": sweep["alpha"],
+        "tau_ps": sweep["tau"],
+        "offset_ps": sweep["offset"],
+        "idd_ua": charge * FREQUENCY * 1e6,
+    })
+    return values
+
+
+def main():
+    folder = spice.run_folder("/tmp/tdc_ta")
+    try:
+        result, text = trim.run(folder, tail=sweep_tail(), name="ta")
+        values = figures(spice.values(text), result)
+    except (spice.SimulationError, trim.TrimError, gain.GainError) as failure:
+        print(f"ta bench failed: {failure}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

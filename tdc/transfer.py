@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------------
+# transfer.py  whole-converter transfer bench
+# ------------------------------------------------------------------------------
+"""Trim search, then the whole converter with the logic in the loop over a set
+of intervals. Prints range_ps, lsb_ps and fit_err_lsb, and every code."""
+
+import concurrent.futures
+import math
+import sys
+
+from tdc import converter, spice, trim
+from tdc.converter import Period
+from tdc.linefit import Sample, assess
+
+# A running DCO puts its previous edge 417 ps earlier, so intervals past
+# about 300 ps are driven as single pulses to keep that edge before arming.
+DCO_PS = [0, 70, 150, 230, 300]
+SINGLE_PS = [380, 420]
+PAST_LAST_TAP = [0.5, 2, 6, 10, 15]
+LOGIC = spice.ROOT / "circuit/tdc_logic_cosim.sp"
+CHUNKS = 3
+
+
+def plan(t_c_ps):
+    """The periods of one run: in-range intervals on a running DCO, single
+    pulses past the last tap, a period with no stop and one with a stop
+    that ends before ref."""
+    last_tap = 10.5 * t_c_ps
+    periods = [Period("dco", float(t)) for t in DCO_PS] + [Period("single", float(t)) for t in SINGLE_PS]
+    periods += [Period("single", round(last_tap + n * t_c_ps, 1)) for n in PAST_LAST_TAP]
+    periods += [Period("none"), Period("before"), Period("dco", 200.0)]
+    return periods
+
+
+def control(periods, supply):
+    half = supply / 2
+    lines = [converter.tran(periods)]
+    for k, period in enumerate(periods):
+        begin = converter.start(k)
+        lines += [f"meas tran ref{k} when v(ref)={half} rise=1 td={begin - 0.5e-9:.6e}"]
+        if period.kind in ("dco", "single"):
+            lines += [f"meas tran stop{k} when v(stop)={half} rise=1 td={converter.stop_time(period, k) - 0.1e-9:.6e}",
+                      f"meas tran tap0_{k} when v(xtop.xcore.tap0)={half} rise=1 td={begin:.6e}",
+                      f"meas tran tap12_{k} when v(xtop.xcore.tap12)={half} rise=1 td={begin:.6e}",
+                      f"meas tran level{k} when v(xtop.xcore.stop_level)={half} rise=1 td={begin:.6e}"]
+        lines += converter.output_probes(k) + converter.core_probes(k)
+    return lines
+
+
+def convert(folder, name, periods, code, supply):
+    """One ngspice run over periods; returns a record for each period."""
+    text = converter.deck(f"transfer: {name}, logic in the loop", periods, code, folder, LOGIC, control(periods, supply))
+    found = spice.values(spice.run(text, folder, name))
+    records = []
+    for k, period in enumerate(periods):
+        out = converter.read_outputs(found, k, supply)
+        interval = edges = None
+        if period.kind in ("dco", "single"):
+            interval = (spice.figure(found, f"stop{k}") - spice.figure(found, f"ref{k}")) * 1e12
+            level = spice.figure(found, f"level{k}")
+            edges = (interval - (level - spice.figure(found, f"tap0_{k}")) * 1e12,
+                     interval - (level - spice.figure(found, f"tap12_{k}")) * 1e12)
+        records.append((Sample(interval, *out), edges, converter.read_core(found, k, supply)))
+    return records
+
+
+def measure(folder, code, t_c_ps):
+    """The plan's periods, dealt round-robin to CHUNKS runs that go in parallel,
+    each from its own reset."""
+    periods = plan(t_c_ps)
+    supply = spice.vdd()
+    chunks = [list(range(len(periods)))[n::CHUNKS] for n in range(CHUNKS)]
+    with concurrent.futures.ThreadPoolExecutor(CHUNKS) as pool:
+        jobs = [pool.submit(convert, folder / f"part{n}", f"part{n}", [periods[k] for k in chunk], code, supply)
+                for n, chunk in enumerate(chunks)]
+        parts = [job.result() for job in jobs]
+    records = [None] * len(periods)
+    for chunk, part in zip(chunks, parts):
+        for k, record in zip(chunk, part):
+            records[k] = record
+
+    for k, (sample, _, (coarse, fine, _, _)) in enumerate(records):
+        interval = math.nan if sample.interval_ps is None else sample.interval_ps
+        print(f"* {periods[k].kind:6s} {interval:8.2f} ps  code {sample.code:3d}  valid {int(sample.valid)} "
+              f"ovr {int(sample.ovr)} unr {int(sample.unr)}  coarse {coarse:2d} fine {fine:2d}")
+        print(f"code{k} = {sample.code}")
+    edges = [edge for _, edge, _ in records if edge]
+    t_unr = sum(edge[0] for edge in edges) / len(edges)
+    t_ovr = sum(edge[1] for edge in edges) / len(edges)
+    return assess([sample for sample, _, _ in records], t_unr, t_ovr, guard_ps=0.5 * t_c_ps), t_unr, t_ovr
+
+
+def main():
+    folder = spice.run_folder("build/transfer")
+    found, _ = trim.run(folder)
+    result, t_unr, t_ovr = measure(folder, found.code, found.t_c * 1e12)
+    print(f"trim_code = {found.code}")
+    print(f"t_unr_ps = {t_unr:.2f}")
+    print(f"t_ovr_ps = {t_ovr:.2f}")
+    print(f"* worst sample: {result.worst}")
+    print(f"range_ps = {result.range_ps:.2f}")
+    print(f"lsb_ps = {result.lsb_ps:.4f}")
+    print(f"fit_err_lsb = {result.fit_err_lsb:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, trim.TrimError, ValueError) as error:
+        sys.exit(f"transfer: {error}")

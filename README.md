@@ -1,0 +1,69 @@
+# tdc: two-step time-to-digital converter on SKY130
+
+`tdc` is a hard macro for the all-digital PLL of a 2.4 GHz radio. It converts
+the interval from a rising edge of the 32 MHz reference to the next rising edge
+of the DCO into an 8-bit code, with a mean LSB near 3.8 ps at typical over more
+than a full 417 ps DCO period. A coarse line of inverter stages and NAND
+arbiters finds the coarse step. A tree mux passes the residue to a latch-based
+time amplifier, a pair of capacitively loaded NAND SR latches whose offset
+delay comes from two unequally sized inverters, with a gain near 9 set by a
+static 6-bit trim. The amplified residue runs down a fine line with its own
+arbiters, and logic on sky130_fd_sc_hd encodes and combines both codes.
+
+```
+ ref  -> front -- start (rise, fall at W1, rise at W2) --> coarse line, 12 taps + end tap
+ stop -> front -- stop_level --------------------------> 13 arbiters --> c[12:0] --> logic
+            |   -- stop_residue --+                          | c, sf steer the tree
+            |                     v                          v
+            |                   cmux: gates, tree, dummy --> residue_a, residue_b
+ trim[5:0] -------------------------------------------> ta_core (gain ~9) --> amp_a, amp_b
+                                 amp_a -> fine line; amp_b -> replica -> sample -> 32 arbiters -> f[31:0]
+ logic: capture on the falling edge of ref, dout = 16 j + popcount(f) - 8 on the next rising edge
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+A fresh Debian machine of the `chip` kind has every tool used here except the
+Python test runner. The main job, the whole converter on transistors at
+typical with the logic in the loop, converting a few intervals and printing
+the codes (about 15 minutes):
+
+```
+make convert
+```
+
+The tests (Python measurement scripts, Icarus logic benches, the synthesised
+logic in ngspice):
+
+```
+python3 -m pip install pytest numpy && make test
+```
+
+Sign-off is made by the machine's `signoff` command, which this project needs
+and does not contain: `signoff run signoff/tdc.toml`. Only its last line,
+SIGNOFF PASS, is signed off. Items not yet met are listed in signoff/pending,
+which CI prints. CI (`.ci/run`) builds the logic, runs the tests and then
+`signoff run` on every configuration in signoff/.
+
+Every package that the specification names is served on this machine
+(ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD, KLayout with its
+Python module), so no substitute is used.
+
+## Files
+
+The files are laid out as the table shows.
+
+| folder | contents |
+|---|---|
+| circuit/ | one SPICE subcircuit a block; tdc_core and tdc_top are the upper levels |
+| rtl/ | SystemVerilog of the logic, one module a file |
+| synth/ | Yosys script onto sky130_fd_sc_hd, writing the cell netlist for ngspice |
+| benches/ | plain ngspice decks |
+| tdc/ | Python command benches and measurement scripts |
+| tests/ | pytest tests, Icarus benches, planted faults |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design as built, design notes and design review |

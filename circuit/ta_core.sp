@@ -16,7 +16,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lenn} ad={0.29*wn} as={0.29*
 .subckt ta_core_nand set other q vdd vss
 * set pfet recharges up to 300 fF within 5 ns of the inputs falling
 xps q   set   vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-* set nfet, its threshold moves the decision by 2.6 ps of output per mV
+* set nfet, long because its threshold shifts the decision directly
 xns q   set   mid vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.4  ad=0.87  as=0.87  pd=6.58 ps=6.58
 * Cross pair. The nfet carries the regeneration, so it is long and wide to
 * hold the latch offset; the pfet only restores the losing node.
@@ -31,7 +31,7 @@ xnx mid other vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1.8  ad=1.16  as=1.16  pd=
 .subckt ta_core_slow in out vdd vss
 xp  out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn  out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6  ad=0.487 as=0.487 pd=3.94 ps=3.94
-* 17 fF, alpha = 3.0 t_c at tt
+* 24 fF, fitted alpha = 3.0 t_c at tt
 xc  out vss sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
 .ends ta_core_slow
 
@@ -53,7 +53,7 @@ xcb lower vss   sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 .ends ta_core_half
 
 * Latch node load, a fixed MIM and the 6-bit bank in steps of 1.32 fF. The
-* fixed 164 fF puts the gain of code 0 near 0.81 and code 63 near 1.28 times
+* fixed 172 fF puts the gain of code 0 near 0.82 and code 63 near 1.26 times
 * the tt target, so a step stays below 1 % of the gain at every corner.
 .subckt ta_core_load node t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vdd vss
 xfix node vss sky130_fd_pr__cap_mim_m3_1 w=9.13 l=9.13
@@ -114,7 +114,8 @@ xc2b q2b trim0 trim1 trim2 trim3 trim4 trim5 tb0 tb1 tb2 tb3 tb4 tb5 vdd vss ta_
 
 * Output gates. The first stage has a low threshold, so the loser's dip never
 * reaches an output, and long devices, because the latch node falls slowly and
-* every mV of threshold there moves the output by 3 ps. Losers drive dummies.
+* every mV of threshold there moves the output by about 3 ps. Losers drive
+* dummies.
 xo1a q1a o1a   vdd vss ta_core_inv wn=1.5 wp=0.75 lenn=0.5 lenp=0.5
 xo2a o1a o2a   vdd vss ta_core_inv wn=0.84 wp=1.68
 xo3a o2a out_a vdd vss ta_core_inv wn=2.0 wp=4.0

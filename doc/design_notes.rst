@@ -50,3 +50,71 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
 3. .meas param lines in a deck that also runs from .control were evaluated
    twice, and the second pass failed. Fix: derived figures are computed with
    let in the control block.
+
+3. Time amplifier
+=================
+
+1. alpha was first set by a long-channel (1.15 um) slow inverter. It did not
+   track the coarse step, so the gain ran 18 % high at ss_cold. The slow
+   stage is now a short-channel inverter discharging a 24 fF MIM.
+2. A stacked-nfet slow stage left a node floating between conversions, so
+   the first conversion after reset was 20 ps faster. A single nfet
+   (1.68/0.6) replaced the stack.
+3. Each input pin drove two inverters, one with a long gate, so the tree
+   edges grew to 700 ps and input thresholds became about 20 ps of offset.
+   Each pin now feeds one small inverter.
+4. Weak set drivers on large set-nfet gates gave slow, mismatch-sensitive set
+   edges (150 ps). The drivers are now nfet 2/0.15 and pfet 4/0.15.
+5. A 0.84 um reset pfet left the 300 fF latch nodes unsettled after 3 ns low,
+   so each conversion depended on the one before. The pfet is 4 um, and the
+   inputs must stay low at least 5 ns, which the converter gives.
+6. A minimum-size output gate with a low threshold moved the output by about
+   3 ps per mV of threshold, because the latch node falls slowly. It now uses
+   1.5/0.5 and 0.75/0.5 devices.
+7. A series-nfet detector read latch 1's winner on its top device and latch
+   2's on its bottom device, which gave a 265 ps offset. Symmetric detectors
+   replaced it.
+8. A trim MIM switched at its bottom plate to vss floated below ground and
+   clamped on the junction, so the gain depended on the previous conversion.
+   Each trim cell now switches on the top side.
+9. A 6-bit linear bank with steps below 1 % spans a gain ratio of at most
+   1.63, short of 6.5 to 11 (1.69). The bank spans 7.34 to 11.30 at tt, with
+   about 10 % margin to the target at ss_cold (code 63) and ss_hot (code 0).
+10. PWL times with 5 significant digits lost 10 ps late in a run, and
+    absolute meas times with 7 digits lost 0.1 ps. The bench writes PWL times
+    in ps and measures differences with trig and targ.
+
+4. Arbiters and tree
+====================
+
+1. tau was 37 ps at tt with 0.84 um cross-coupled devices, because the input
+   devices and filter loaded the pair. Wider cross-coupled devices (2.52 um)
+   and minimum filter pfets gave 23 ps.
+2. tau was 107 ps at ss_cold with standard-Vt cross-coupled devices, whose
+   gates sit near threshold at 1.62 V and -20 C. Low-Vt devices give 30.9 ps
+   at ss_cold and 21.2 ps at tt, with no leakage path at rest.
+3. Four passive transmission gates in series took about 400 ps, 330 ps of it
+   RC. Each level is now buffered, which keeps the total near 418 ps. The
+   buffers add path mismatch (design review, section 3).
+4. `>` and `<` in an ngspice `let` redirect output, so the error count was
+   silently wrong and a stray file appeared. Use `gt` and `lt`.
+5. reltol 1e-5 let the -1 fs point at ss_cold resolve to the wrong side.
+   The tau bench uses reltol 1e-6, abstol 1e-14, vntol 1e-8.
+
+5. Logic
+========
+
+1. `ref` and `cell` are SystemVerilog keywords. The port is `ref_clk`,
+   renamed to `ref` in synthesis, and the gate instance is `gate_cell`.
+2. read_slang put bus ports first, which scrambled the SPICE pin order. The
+   synthesis reads with read_verilog -sv and checks the pin order.
+3. write_spice left the cells' supply pins open, because Liberty cells have
+   none. The script builds blackboxes in the kit's SPICE pin order and ties
+   VPWR and VPB to vddd, VGND and VNB to vss.
+4. ngspice's Icarus shim carries 32 bits a port and gives the first node to
+   the leftmost bit, so one 48-bit input vector came out unknown. The wrapper
+   has two ascending input ports.
+5. The `.param vddd` is not visible in `.control`, so a threshold written with
+   it read every bit as 0. Thresholds in control blocks use `v(vddd)[0] / 2`.
+6. An rst_n edge at time 0 was missed in Icarus, which left unknowns until
+   the first falling edge of ref. The benches assert reset at 0.1 ns.

@@ -9,6 +9,7 @@ start(k); its code is registered at start(k + 1) and read 3 ns later.
 
 import dataclasses
 import os
+import re
 from pathlib import Path
 
 from tdc import spice
@@ -22,7 +23,7 @@ DCO_PERIOD = 417e-12
 DCO_HIGH = 200e-12
 READ_DELAY = 3e-9
 GRID_STEP = 10e-12
-ACTIVE = (-0.3e-9, 6e-9)
+SLOW_GRID_STEP = 40e-12
 COARSE_STEP = 100e-12
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -93,15 +94,27 @@ def _pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
+def active():
+    """Parts of each period, after ref rises, that the grid covers: up to the
+    amplifier inputs at 10 ps, where an error counts in full, then up to the
+    end of the fine line at 40 ps, where the gain divides it. The residues
+    arrive by 1.8 ns and the fine line is done by 5 ns at tt; at ss_hot
+    both take 1.5 times as long."""
+    slow = 1.5 if spice.corner().startswith("ss") else 1.0
+    return [(-0.3e-9, 2.6e-9 * slow, GRID_STEP), (2.6e-9 * slow, 6.5e-9 * slow, SLOW_GRID_STEP)]
+
+
 def grid_source(periods):
-    """A PWL on a dummy node with a point every GRID_STEP in the active part of
-    each period. Its breakpoints hold the time step there, while the idle rest
-    of the period runs at COARSE_STEP."""
+    """A PWL on a dummy node with points spaced as active() says. Its
+    breakpoints hold the time step there, while the idle rest of the period
+    runs at COARSE_STEP."""
     points = []
+    parts = active()
     for k in range(len(periods)):
-        begin, end = start(k) + ACTIVE[0], start(k) + ACTIVE[1]
-        count = int(round((end - begin) / GRID_STEP))
-        points += [(begin + n * GRID_STEP, 0.0) for n in range(count + 1)]
+        for first, last, step in parts:
+            begin, end = start(k) + first, start(k) + last
+            count = int(round((end - begin) / step))
+            points += [(begin + n * step, 0.0) for n in range(count + (last == parts[-1][1]))]
     return [f"vgrid grid 0 {_pwl(points)}", "rgrid grid 0 1k"]
 
 
@@ -152,8 +165,17 @@ def deck(title, periods, code, folder, logic, control, extra=(), rst_pwl=None, p
         ".option klu",
         # the bridges make ngspice cut trtol to 1 for the whole circuit, which
         # triples the time points; the grid already holds the active part
-        ".control", "set num_threads=1", "set xtrtol=7", *control, ".endc", ".end"]
+        # only the probed nodes are kept, or each run holds gigabytes of vectors
+        ".control", "set num_threads=1", "set xtrtol=7", saves(control), *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def saves(control):
+    """A save line for every node and branch that the control lines read."""
+    found = dict.fromkeys(re.findall(r"\b[vi]\([\w.#\[\]]+\)", " ".join(control)))
+    if not found:
+        raise ValueError("the control block probes nothing")
+    return "save " + " ".join(found)
 
 
 def output_probes(k):

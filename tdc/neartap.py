@@ -16,7 +16,7 @@ from tdc.converter import Period
 TAP = 6
 SPAN_PS = 2.0
 STEP_PS = 0.1
-CHUNKS = 4
+CHUNKS = 2
 
 
 def locate(folder, code):

@@ -2,10 +2,11 @@
 # power.py  supply current converting and in power-down
 # ------------------------------------------------------------------------------
 """Supply current of both supplies, with the logic as its synthesised kit
-cells. At tt the converter first converts every period of a 32 MHz ref on a
-running DCO (idd_ua, and the current of each block), then goes into power-down.
-At every other corner only power-down is simulated, after a reset (ipd_ua)."""
+cells. In power-down (ipd_ua) the macro is held from reset with ref and the
+DCO running, at every corner. At tt a second run converts every period of a
+32 MHz ref on a free-running DCO (idd_ua, and the current of each block)."""
 
+import concurrent.futures
 import re
 import sys
 
@@ -15,7 +16,7 @@ from tdc.converter import Period
 LOGIC = spice.ROOT / "build/logic/tdc_logic_cells.spice"
 CORE = spice.CIRCUIT / "tdc_core.sp"
 TRIM_CODE = 32
-INTERVALS_PS = [40, 120, 200, 280, 90]
+INTERVALS_PS = [40, 120, 200, 280, 90]    # the first and last periods settle and read out
 GROUPS = ["front", "cdl", "arb", "cmux", "ta_core", "fdl", "farb"]
 
 
@@ -43,6 +44,7 @@ def split_core():
 
 
 def top_lines(folder):
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / "tdc_core_split.sp"
     path.write_text(split_core())
     cs = " ".join(f"c{i}" for i in range(13))
@@ -59,35 +61,33 @@ def window(first, last):
     return converter.start(first), converter.start(last + 1)
 
 
+def simulate(folder, name, periods, pd, spans, last):
+    lines = [converter.tran(periods, last=last)]
+    for span, (begin, end) in spans.items():
+        lines += [f"meas tran ia_{span} avg i(vdda) from={begin:.6e} to={end:.6e}",
+                  f"meas tran id_{span} avg i(vddd) from={begin:.6e} to={end:.6e}"]
+        if span == "conv":
+            lines += [f"meas tran ib_{group} avg i(vblock_{group}) from={begin:.6e} to={end:.6e}" for group in GROUPS]
+    text = converter.deck(f"power: {name}, logic as kit cells", periods, TRIM_CODE, folder, LOGIC, lines,
+                          pd_pwl=pd, top=top_lines(folder))
+    return spice.values(spice.run(text, folder, name))
+
+
 def main():
     folder = spice.run_folder("build/power")
-    typical = spice.corner() == "tt"
-    supply = spice.vdd()
-    if typical:
+    runs = {"pd": ([Period("dco", 100.0)] * 3, "{vdd}", {"pd": window(1, 1)}, 1)}
+    if spice.corner() == "tt":
         # the DCO runs through every converting period, as in the loop
-        periods = [Period("run", float(t)) for t in INTERVALS_PS] + [Period("dco", 100.0)] * 4
-        pd_rise = converter.start(len(INTERVALS_PS)) + 20e-9
-        pd = converter._pwl([(0.0, 0.0), (pd_rise, 0.0), (pd_rise + converter.EDGE, "vdd")])
-        converting, sleeping = window(1, len(INTERVALS_PS) - 1), window(len(periods) - 2, len(periods) - 2)
-    else:
-        periods = [Period("dco", 100.0)] * 4
-        pd = "{vdd}"
-        converting, sleeping = None, window(2, 2)
-
-    lines = [converter.tran(periods, last=len(periods) - 2)]
-    spans = {"pd": sleeping} | ({"conv": converting} if converting else {})
-    for name, (begin, end) in spans.items():
-        lines += [f"meas tran ia_{name} avg i(vdda) from={begin:.6e} to={end:.6e}",
-                  f"meas tran id_{name} avg i(vddd) from={begin:.6e} to={end:.6e}"]
-        if name == "conv":
-            lines += [f"meas tran ib_{group} avg i(vblock_{group}) from={begin:.6e} to={end:.6e}" for group in GROUPS]
-
-    text = converter.deck("power: supply current, logic as kit cells", periods, TRIM_CODE, folder, LOGIC, lines,
-                          pd_pwl=pd, top=top_lines(folder))
-    found = spice.values(spice.run(text, folder, "power"))
+        runs["conv"] = ([Period("run", float(t)) for t in INTERVALS_PS], None, {"conv": window(1, len(INTERVALS_PS) - 2)},
+                        len(INTERVALS_PS) - 2)
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        jobs = [pool.submit(simulate, folder / name, name, *settings) for name, settings in runs.items()]
+        found = {}
+        for job in jobs:
+            found |= job.result()
 
     # a supply source carries its load current as a negative current
-    if typical:
+    if "conv" in runs:
         for group in GROUPS:
             print(f"idd_{group}_ua = {spice.figure(found, f'ib_{group}') * 1e6:.2f}")
         print(f"idd_analog_ua = {-spice.figure(found, 'ia_conv') * 1e6:.2f}")

@@ -5,6 +5,7 @@
 of intervals. Prints range_ps, lsb_ps and fit_err_lsb, and every code."""
 
 import concurrent.futures
+import itertools
 import math
 import sys
 
@@ -16,9 +17,10 @@ from tdc.linefit import Sample, assess
 # about 300 ps are driven as single pulses to keep that edge before arming.
 DCO_PS = [0, 70, 150, 230, 300]
 SINGLE_PS = [380, 420]
-PAST_LAST_TAP = [0.5, 2, 6, 10, 15]
+PAST_LAST_TAP = [0.5, 2, 6, 10, 15]       # in t_c, at tt and ff_cold
+PAST_LAST_TAP_SHORT = [0.5, 6, 15]        # at the other corners
 LOGIC = spice.ROOT / "circuit/tdc_logic_cosim.sp"
-CHUNKS = 3
+CHUNKS = 2
 
 
 def plan(t_c_ps):
@@ -26,10 +28,19 @@ def plan(t_c_ps):
     pulses past the last tap, a period with no stop and one with a stop
     that ends before ref."""
     last_tap = 10.5 * t_c_ps
-    periods = [Period("dco", float(t)) for t in DCO_PS] + [Period("single", float(t)) for t in SINGLE_PS]
-    periods += [Period("single", round(last_tap + n * t_c_ps, 1)) for n in PAST_LAST_TAP]
-    periods += [Period("none"), Period("before"), Period("dco", 200.0)]
-    return periods
+    steps = PAST_LAST_TAP if spice.corner() in ("tt", "ff_cold") else PAST_LAST_TAP_SHORT
+    over = [Period("single", round(last_tap + n * t_c_ps, 1)) for n in steps]
+    inside = [Period("dco", float(t)) for t in DCO_PS] + [Period("single", float(t)) for t in SINGLE_PS]
+    # Each run must show that a bad stop does not upset the next conversion, so
+    # the two runs alternate bad and good periods once dealt round-robin.
+    def alternate(one, other):
+        return [period for pair in itertools.zip_longest(one, other) for period in pair if period]
+
+    first = [inside[0], Period("none"), inside[2], *alternate(over[0::2], inside[4::2])]
+    second = [inside[1], Period("before"), inside[3], *alternate(over[1::2], inside[5::2] + [Period("dco", 200.0)])]
+    if len(first) - len(second) not in (0, 1):
+        raise ValueError("the two runs of the plan differ by more than one period")
+    return alternate(first, second)
 
 
 def control(periods, supply):

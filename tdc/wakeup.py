@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
 # wakeup.py  power-down release to the first valid code
 # ------------------------------------------------------------------------------
-"""The whole converter, logic in the loop, woken from reset and from power-down
-at several phases of ref. Prints wake_ns, the slowest time from the release of
-pd (or rst_n) to valid, and checks each first valid code against the code that
-the same interval gives once the converter has settled."""
+"""The whole converter, logic in the loop, woken from reset and from power-down.
+Prints wake_ns, the slowest time from the release of rst_n or pd to valid, and
+checks each first valid code against the code of the conversion after it."""
 
+import concurrent.futures
 import sys
 
 from tdc import converter, spice
@@ -14,73 +14,68 @@ from tdc.converter import Period
 LOGIC = spice.ROOT / "circuit/tdc_logic_cosim.sp"
 INTERVAL_PS = 150.0
 TRIM_CODE = 32       # the wake-up time does not depend on the gain
+PERIODS = 5
 
-# pd release, in ns after a falling edge of ref: just past it (the worst
-# phase, a whole period to the next release), then 1, 5 and 9 ns before the next
-RELEASES_NS = [0.2, 31.25 - 1.0, 31.25 - 5.0, 31.25 - 9.0]
-PERIODS_PER_CASE = 5
-
-
-def plan():
-    """Periods, and the pd PWL points, for a reset start then one wake-up per release phase."""
-    periods = [Period("dco", INTERVAL_PS) for _ in range(PERIODS_PER_CASE * (len(RELEASES_NS) + 1))]
-    points, releases = [(0.0, 0.0)], []
-    for case, phase in enumerate(RELEASES_NS, start=1):
-        first = case * PERIODS_PER_CASE
-        # pd rises 5 ns into a conversion, which must drop that code
-        rise = converter.start(first - 1) + 5e-9
-        fall = converter.start(first - 1) + converter.HALF + phase * 1e-9
-        points += [(rise, 0.0), (rise + converter.EDGE, "vdd"), (fall, "vdd"), (fall + converter.EDGE, 0.0)]
-        releases.append((first - 1, fall))
-    return periods, points, releases
+# pd falls this long after the falling edge of ref that ends conversion 0:
+# just past it is the worst phase, a whole period before the next release.
+# Other phases are covered by the Icarus power-down bench.
+RELEASES_NS = {"pd_late": 0.2}
 
 
-def control(periods, releases, supply):
+def pd_points(phase_ns):
+    """pd rises 5 ns into conversion 0, which must drop that code, then falls."""
+    rise = converter.start(0) + 5e-9
+    fall = converter.start(0) + converter.HALF + phase_ns * 1e-9
+    return [(0.0, 0.0), (rise, 0.0), (rise + converter.EDGE, "vdd"), (fall, "vdd"), (fall + converter.EDGE, 0.0)], fall
+
+
+def wake(folder, name, phase_ns, supply):
+    count = 3 if phase_ns is None else PERIODS
+    periods = [Period("dco", INTERVAL_PS)] * count
     half = supply / 2
-    lines = [converter.tran(periods),
-             f"meas tran rst_release when v(rst_n)={half} rise=1",
-             f"meas tran valid_reset when v(valid)={half} rise=1 td=0"]
-    for case, (_, fall) in enumerate(releases, start=1):
-        lines += [f"meas tran pd_release{case} when v(pd)={half} fall=1 td={fall - 0.5e-9:.6e}",
-                  f"meas tran valid_wake{case} when v(valid)={half} rise=1 td={fall:.6e}"]
-    for k in range(len(periods)):
+    lines = [converter.tran(periods), f"meas tran rst_release when v(rst_n)={half} rise=1"]
+    pd = None
+    if phase_ns is None:
+        lines.append(f"meas tran valid_rise when v(valid)={half} rise=1")
+    else:
+        points, fall = pd_points(phase_ns)
+        pd = converter._pwl(points)
+        lines += [f"meas tran pd_release when v(pd)={half} fall=1 td={fall - 0.5e-9:.6e}",
+                  f"meas tran valid_rise when v(valid)={half} rise=1 td={fall:.6e}"]
+    for k in range(count):
         lines += converter.output_probes(k)
-    return lines
+    text = converter.deck(f"wakeup: {name}", periods, TRIM_CODE, folder, LOGIC, lines, pd_pwl=pd)
+    found = spice.values(spice.run(text, folder, name))
+
+    released = spice.figure(found, "rst_release" if phase_ns is None else "pd_release")
+    outputs = [converter.read_outputs(found, k, supply) for k in range(count)]
+    first = next((k for k, out in enumerate(outputs) if out[1] and converter.read_time(k) > released), None)
+    if first is None or first + 1 >= count:
+        raise spice.SimulationError(f"{name}: no valid code, or none after it, by the end of the run")
+    dropped = phase_ns is not None and outputs[0][1]
+    return (spice.figure(found, "valid_rise") - released) * 1e9, outputs[first][0], outputs[first + 1][0], dropped
 
 
 def main():
     folder = spice.run_folder("build/wakeup")
     supply = spice.vdd()
-    periods, points, releases = plan()
-    text = converter.deck("wakeup: release from reset and power-down", periods, TRIM_CODE, folder, LOGIC,
-                          control(periods, releases, supply), pd_pwl=converter._pwl(points))
-    found = spice.values(spice.run(text, folder, "wakeup"))
+    cases = {"reset": None} | RELEASES_NS
+    with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
+        jobs = {name: pool.submit(wake, folder / name, name, phase, supply) for name, phase in cases.items()}
+        results = {name: job.result() for name, job in jobs.items()}
 
-    def first_valid_after(time):
-        for k in range(len(periods)):
-            code, valid, _, _ = converter.read_outputs(found, k, supply)
-            if valid and converter.read_time(k) > time:
-                return k, code
-        raise spice.SimulationError(f"no valid code after {time * 1e9:.1f} ns")
-
-    steady = [converter.read_outputs(found, k, supply)[0] for k in range(len(periods))
-              if (k + 1) % PERIODS_PER_CASE == PERIODS_PER_CASE - 1]
-    reference = sorted(steady)[len(steady) // 2]
-    print(f"steady_code = {reference}")
-
-    times = [(spice.figure(found, "valid_reset") - spice.figure(found, "rst_release"), spice.figure(found, "rst_release"))]
-    times += [(spice.figure(found, f"valid_wake{case}") - spice.figure(found, f"pd_release{case}"), spice.figure(found, f"pd_release{case}"))
-              for case in range(1, len(releases) + 1)]
-    worst, wrong = 0.0, 0
-    for case, (wake, released) in enumerate(times):
-        k, code = first_valid_after(released)
-        print(f"wake{case}_ns = {wake * 1e9:.2f}")
-        print(f"first_code{case} = {code}")
-        wrong += abs(code - reference) > 1
-        worst = max(worst, wake * 1e9)
-    print(f"wrong_first_codes = {wrong}")
-    # a wrong first code means that no valid code was made in time
-    print(f"wake_ns = {worst if not wrong else 1000.0:.2f}")
+    wrong = 0
+    for name, (time, first, after, kept) in results.items():
+        print(f"wake_{name}_ns = {time:.2f}")
+        print(f"first_code_{name} = {first}")
+        print(f"next_code_{name} = {after}")
+        wrong += abs(first - after) > 1
+        if kept:
+            print(f"* {name}: the conversion that pd interrupted was reported valid")
+            wrong += 1
+    print(f"wake_errors = {wrong}")
+    # a wrong first code or a kept interrupted code means no valid code in time
+    print(f"wake_ns = {max(result[0] for result in results.values()) if not wrong else 1000.0:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,215 @@
+..  ----------------------------------------------------------------------------
+..  design_review.rst  review findings, fixes and the runs that cover them
+..  ----------------------------------------------------------------------------
+
+=====================
+tdc: design review
+=====================
+
+The plan was reviewed before any design work, and the converter as built was
+reviewed again after its changes against the plan (doc/design.rst, section 5).
+Each review worked concrete cases through the plan by reading and arithmetic.
+The tables below keep every finding with its failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. Runs named
+here are schematic simulations.
+
+1. Review of the plan
+=====================
+
+The first table holds the findings on the plan, and the one fault found and
+fixed before that review (row 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 0
+     - The taps rest low, so the first rising edge of every tap passes the
+       half-settled tree and fires the amplifier early.
+     - serious
+     - Each tree input is gated by the filtered stop-first output of its own
+       arbiter (cmux input gates).
+     - transfer bench, every corner: codes on one line.
+   * - 1
+     - alpha = 2 t_c puts the end steps of the ideal law 5.9 % above the best
+       line over +-0.6 t_c.
+     - serious
+     - alpha near 3 t_c, tau near 12 t_c, larger MIM loads.
+     - ta bench prints all 12 incremental gains at every corner. The gain
+       measurement's test takes the ideal law as its known answer.
+   * - 2
+     - Raw arbiter outputs disagree when the stop lands on a tap, and residue_a
+       leaves 650 ps early (24 LSB).
+     - serious
+     - A metastability filter after each arbiter. The hold latch and the tree
+       gate both take the filtered outputs.
+     - `make neartap`: the stop stepped by 0.1 ps over +-2 ps around tap 6 at
+       tt. Result in section 4.
+   * - 3
+     - c[j+1] can settle after tap j's second edge, a 16 LSB error.
+     - serious
+     - W2 sized for a miss rate below 1e-12 a conversion.
+     - arbiter bench, row arbiter_miss at tt in CI: tau 21.2 ps, miss rate
+       7.3e-16 for 1020 ps. Once at ss_cold: tau 30.9 ps, 2.9e-14 for 1380 ps
+       (an estimate scaled from tt by the inverter delay ratio).
+   * - 4
+     - The power-down synchroniser, clocked by a gated ref, misses pd rising
+       while ref is low.
+     - serious
+     - pd (and rst_n) set the synchroniser at once. Its release is taken on
+       the falling edge of ref, and it clears valid.
+     - Icarus bench tb_power: pd and rst_n asserted in both phases of ref,
+       valid and the clock-gate enable checked every 125 ps.
+   * - 5
+     - A stop past the last tap gives a valid-looking code.
+     - serious
+     - The arbiter on the end tap raises ovr, and the code is clamped at 255.
+     - transfer bench, every corner: stops 0.5, 2, 6, 10 and 15 t_c past the
+       last tap, and a period with no stop.
+   * - 6
+     - With a pfet header on vdda, the clear fires while the rail recharges.
+     - serious
+     - No header is fitted, so the case cannot arise. sleep holds the clear.
+     - wakeup bench, every corner: reset start, and pd released just after a
+       falling edge of ref (the worst phase), each first valid code checked.
+       Icarus bench tb_power: pd released at 125 phases.
+   * - 7
+     - The DNL budget used too little threshold mismatch.
+     - serious
+     - Coarse devices nfet 2.0/0.15 and pfet 4.0/0.15.
+     - Not run yet: the linearity bench with 8 samples is not built (pending).
+   * - 8
+     - The coarse step assumed 25 ps a loaded inverter.
+     - serious
+     - Budgets re-based on the measured step.
+     - stage bench, row stage_lsb at every corner: t_c 59.9 ps at tt, so
+       t_c / 16 is 3.75 ps.
+   * - 9
+     - A W2 replica of 1 ps sigma is out of reach.
+     - serious
+     - Chains sized for 3 ps sigma, absorbed by the fine span.
+     - Not run yet: the W2 offset with mismatch belongs to the linearity
+       bench (pending).
+   * - 10
+     - A 5-bit trim steps 1.74 % at low gain, and an out-of-range target
+       silently returns an end code.
+     - minor
+     - A 6-bit bank. The search reports an end code as a failure.
+     - ta bench prints the chosen code and its neighbours' gains.
+   * - 11
+     - CI over its 30-minute aim.
+     - minor
+     - Small time steps only in the active part of each period, power-down
+       alone at corners other than tt.
+     - CPU time of each bench, recorded in the README from the CI run.
+
+2. Second review of the plan
+============================
+
+The second table holds the cases of a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Intervals just above 0 ps fall below the first tap, and range_ps,
+       read from unr to ovr, cannot show it.
+     - serious
+     - The stop meets the coarse line about 1.5 coarse steps past tap 0
+       (t_unr -113 ps at tt). range_ps counts from 0 ps and is cut at the
+       first flagged sample between 0 and 420 ps.
+     - transfer bench, every corner: samples at 0 and 420 ps must convert
+       unflagged on the line.
+   * - 2
+     - Trimming every mismatch sample hides amplifier gain mismatch from the
+       DNL row.
+     - serious
+     - The trim code is searched once per corner on nominal devices and held
+       for every mismatch sample.
+     - Not built yet: the rule is part of the linearity bench (pending).
+   * - 3
+     - A running DCO sets the stop latch before ref, so every code is 0.
+     - serious
+     - The stop latch is armed by ref and takes the first rising stop edge
+       after arming. A window closes the stop's first gate outside ref-high
+       until capture.
+     - transfer bench: a running DCO for 0 to 300 ps. power bench: the DCO
+       runs through every converting period.
+   * - 4
+     - With a header, the wake-up clear can overlap the first conversion.
+     - serious
+     - No header is fitted, so the clear pulse of the releasing edge ends
+       11 ns before the first conversion.
+     - wakeup bench: pd released just after a falling edge of ref, the first
+       valid code checked against the next.
+   * - 5
+     - After power-up without a pd cycle, the first valid code comes from
+       uncleared latches.
+     - serious
+     - rst_n low sets the power-down synchroniser, which holds the clear.
+     - wakeup bench, reset case. Icarus reset test.
+
+3. Review of the design as built
+================================
+
+The third table holds the findings on the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Arming falls at -45 ps, after t_unr, so unr never asserts. A lone stop
+       before arming that stays high past ref gives ovr and full scale.
+     - serious
+     - The behaviour is kept and documented: a stop before arming is not
+       taken, and with no later edge the period reads as a missing stop (ovr,
+       255). range_ps needs no unr edge, since it counts from 0 ps, where a
+       sample must convert. unr stays as a guard.
+     - transfer bench: the period whose stop ends before ref must give ovr.
+   * - 2
+     - A DCO edge that meets arming leaves the arm latch hovering, and the
+       late stop_level gives a code anywhere in the period, unflagged.
+     - serious
+     - Not fixed yet. The fix is to take the arming decision at the input of
+       the stop stages, so that it settles while the edge crosses them. Listed
+       in signoff/pending.
+     - To come: a 2.4 GHz stop whose phase steps by 0.1 ps across +-3 ps of
+       the arming point, at tt and ss_cold.
+   * - 3
+     - Buffers in the tree add about 1.8 ps of path-to-path sigma, 0.48 LSB,
+       which the DNL budget does not hold.
+     - serious
+     - Not fixed yet. Passive paths with one shared buffer after the root are
+       planned. Listed in signoff/pending with the linearity bench.
+     - To come: the 12 tree paths with mismatch at ss_cold, and the dnl row.
+   * - 4
+     - Holding the corner's trim code puts amplifier gain mismatch into every
+       coarse boundary at once, up to 0.4 LSB sigma.
+     - serious
+     - Not fixed yet. The DNL budget gets a gain-mismatch line, and the offset
+       inverters and latches are to be sized for 0.6 % gain sigma.
+     - To come: linearity at ss_cold and ff_hot with the corner's trim code.
+   * - 5
+     - The stop path toggles at 2.4 GHz while the window is open, about
+       45 uA that a one-edge power bench never sees.
+     - minor
+     - The power bench drives a free-running DCO through every converting
+       period at tt.
+     - power bench at tt, row supply_current.

@@ -23,7 +23,30 @@ arbiters, and logic on sky130_fd_sc_hd encodes and combines both codes.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from schematic simulations of the benches named, at
+tt (1.8 V, 27 C) unless a corner is given. No layout is drawn yet, and the
+real-number model is not built, so no figure comes from either.
+
+| figure | value | limit | bench and corner |
+|---|---|---|---|
+| input range, counted from 0 ps | 640.5 ps | at least 420 ps | transfer, tt |
+| mean LSB | 3.96 ps | at most 8 ps (stretch 4 ps at tt) | transfer, tt |
+| largest distance from the fitted line | 0.45 LSB | at most 3 LSB | transfer, tt |
+| coarse step t_c and t_c / 16 | 59.9 ps, 3.75 ps (85.0 ps, 5.31 ps at ss_cold) | | stage, every corner |
+| amplifier gain error over +-0.6 t_c | 2.81 % (worst 3.44 % at ss_cold) | at most 5 %, on the extracted layout | ta, every corner |
+| amplifier alpha, tau, trim code | 179 ps, 797 ps, 27 | | ta, tt |
+| wake-up from pd to the first valid code | 78.2 ns | at most 100 ns | wakeup, tt |
+| power-down current | 1.07 uA (27.3 uA at ff_hot, unmet) | at most 5 uA at ff_hot | power, tt and ff_hot |
+| supply current at 32 MHz | 558.5 uA (unmet) | at most 400 uA | power, tt |
+| arbiter regeneration tau, miss rate | 21.2 ps, 1.4e-15 a conversion | at most 1e-12 | arbiter, tt |
+| DNL, INL, model match | not built | 0.9 LSB, 3 LSB, 1 LSB | |
+
+The supply current at tt divides among the blocks as the next table shows,
+against the allotment of the architecture plan (uA).
+
+| front and W2 chains | coarse line | coarse arbiters | tree | amplifier | fine line | fine arbiters | logic | total |
+|---|---|---|---|---|---|---|---|---|
+| 79.1 (60) | 57.4 (70) | 40.2 (20) | 38.3 (8) | 69.2 (65) | 131.2 (40) | 90.4 (25) | 52.8 (40) | 558.5 (328) |
 
 ## Use
 

@@ -78,7 +78,7 @@ xir   ref_n r    vdd vss front_inv wn=2.0 wp=4.0
 * stop path: the window blocks the stop pin outside ref-high-until-captured
 * and after capture, so a free-running DCO toggles only a few minimum gates
 xwin  clear stop_q pd stop_en vdd vss front_nor3
-xgs   stop stop_en s0 vdd vss front_nand2 wn=0.42 wp=0.42
+xgs   stop stop_en s0 vdd vss front_nand2 wn=0.84 wp=0.84
 * five stages put the arming point about 40 ps ahead of a stop at ref
 xis1  s0 s1 vdd vss front_inv
 xis2  s1 s2 vdd vss front_inv

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* helper cells
+* cells
 * ------------------------------------------------------------------------------
 
 .subckt ta_core_inv in out vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.15

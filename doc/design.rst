@@ -17,7 +17,7 @@ tt (1.8 V, 27 C).
 
 .. code-block:: text
 
-   ref  --> first gate (pd) --> r --+--> arm latch ----------------+
+   ref  --> first gate (pd) --> r --+--> arm latch -----------------+
                                     +--> start buffer, W1/W2 pulse --> coarse line (front dummy,
                                                                       taps 0..11, end tap 12)
    stop --> first gate (pd, window) --> 5 stages --> stop latch --> stop_level --> 13 arbiters
@@ -41,15 +41,17 @@ tt (1.8 V, 27 C).
    takes the first rising stop edge after arming and ignores the rest.
    Arming falls about 45 ps before ref, so a free-running DCO edge in
    [-45 ps, 372 ps) is the one converted.
-3. A stop at ref meets the coarse line about 1.5 coarse steps past tap 0
-   (t_unr about -90 ps). The end tap 12 is about 12 coarse steps further
-   (t_ovr about 620 ps at tt).
+3. A stop at ref meets the coarse line about 1.9 coarse steps past tap 0
+   (t_unr -113 ps). The end tap 12 is 12 coarse steps further (t_ovr
+   640 ps), so intervals from 0 to 640 ps convert at tt. With t_c of 44.4 ps
+   at ff_cold the same span is about 450 ps.
 4. The arbiters hold c[i] for every tap ahead of the stop. Only the
    second rising edge of the last tap ahead of the stop passes the tree,
    and the stop, delayed by a copy of the W2 chain, passes the dummy path.
    The amplifier input is x = r - t_c / 2 plus a path offset of about 7 ps.
-5. The amplifier resolves within about 5 ns. Its outputs start the fine
-   line and, through a 14-stage replica, the sample edge.
+5. The amplifier (alpha 179 ps, tau 797 ps, gain 8.98 at trim code 27)
+   resolves 2.8 to 3.6 ns after its inputs. Its outputs start the fine line
+   and, through a 14-stage replica, the sample edge.
 6. On the falling edge of ref the logic captures c and f. About 1 ns later
    the front starts a clear of about 3 ns, which resets the arbiters, the
    stop and arm latches, and through the falling line every residue.

@@ -51,6 +51,21 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    twice, and the second pass failed. Fix: derived figures are computed with
    let in the control block.
 
+4. The d_cosim bridges make ngspice cut trtol from 7 to 1 for the whole
+   circuit. `set xtrtol=7` restores it, since the grid already holds the
+   step in the active part. The gain in run time was small.
+
+5. Whole-converter runs were killed by the kernel for lack of memory. Every
+   run kept all node vectors (3 GB after a few periods), and the kit's device
+   models take about 0.8 MB for each transistor, 2.1 GB for the converter and
+   3.8 GB with the logic as kit cells. Fix: the decks save only the probed
+   nodes, the benches start at most two runs, and CI runs three benches at a
+   time.
+
+6. Run folders given as relative paths broke by-hand runs, because ngspice
+   runs inside the folder and the header path no longer resolved. Fix: run
+   folders are made absolute.
+
 3. Time amplifier
 =================
 

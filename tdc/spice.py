@@ -51,7 +51,7 @@ def vdd():
 
 
 def run_folder(default):
-    folder = Path(os.environ.get("SIGNOFF_DIR", default))
+    folder = Path(os.environ.get("SIGNOFF_DIR", default)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

@@ -9,32 +9,11 @@ module tb_code;
 
   localparam int RANDOM_PATTERNS = 20000;
 
-  logic        ref_clk = 1'b0;
-  logic        pd      = 1'b0;
   logic        rst_n   = 1'b0;
-  logic [12:0] c       = '0;
-  logic [31:0] f       = '0;
-  logic [7:0]  dout;
-  logic        valid;
-  logic        ovr;
-  logic        unr;
-  logic        sleep;
+  `include "tb_pins.svh"
 
   int patterns = 0;
   int failures = 0;
-
-  tdc_logic dut (
-      .ref_clk(ref_clk),
-      .pd     (pd),
-      .rst_n  (rst_n),
-      .c      (c),
-      .f      (f),
-      .dout   (dout),
-      .valid  (valid),
-      .ovr    (ovr),
-      .unr    (unr),
-      .sleep  (sleep)
-  );
 
   always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 

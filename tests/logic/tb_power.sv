@@ -9,30 +9,9 @@ module tb_power;
 
   localparam int RANDOM_PERIODS = 3000;
 
-  logic        ref_clk = 1'b0;
-  logic        pd      = 1'b0;
   logic        rst_n   = 1'b1;
-  logic [12:0] c       = '0;
-  logic [31:0] f       = '0;
-  logic [7:0]  dout;
-  logic        valid;
-  logic        ovr;
-  logic        unr;
-  logic        sleep;
+  `include "tb_pins.svh"
   logic        hold;
-
-  tdc_logic dut (
-      .ref_clk(ref_clk),
-      .pd     (pd),
-      .rst_n  (rst_n),
-      .c      (c),
-      .f      (f),
-      .dout   (dout),
-      .valid  (valid),
-      .ovr    (ovr),
-      .unr    (unr),
-      .sleep  (sleep)
-  );
 
   assign hold = pd | !rst_n;
 

@@ -7,35 +7,14 @@ module tb_reset;
 
   `include "tdc_reference.svh"
 
-  logic        ref_clk = 1'b0;
-  logic        ref_run = 1'b1;
-  logic        pd      = 1'b0;
   logic        rst_n   = 1'b1;
-  logic [12:0] c       = '0;
-  logic [31:0] f       = '0;
-  logic [7:0]  dout;
-  logic        valid;
-  logic        ovr;
-  logic        unr;
-  logic        sleep;
+  logic        ref_run = 1'b1;
+  `include "tb_pins.svh"
 
   logic checking = 1'b0;
   int   samples  = 0;
   int   reset_unknown = 0;
   int   reset_wrong   = 0;
-
-  tdc_logic dut (
-      .ref_clk(ref_clk),
-      .pd     (pd),
-      .rst_n  (rst_n),
-      .c      (c),
-      .f      (f),
-      .dout   (dout),
-      .valid  (valid),
-      .ovr    (ovr),
-      .unr    (unr),
-      .sleep  (sleep)
-  );
 
   always #(REF_PERIOD / 2) if (ref_run) ref_clk = ~ref_clk;
 

@@ -133,3 +133,19 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    it read every bit as 0. Thresholds in control blocks use `v(vddd)[0] / 2`.
 6. An rst_n edge at time 0 was missed in Icarus, which left unknowns until
    the first falling edge of ref. The benches assert reset at 0.1 ns.
+
+6. Benches
+==========
+
+1. The kit's buffer, with its high-Vt pfets, took 75 ps off the low phase of a
+   2.4 GHz stop at ss_cold, and the stop path's minimum first gate took the
+   rest, so the stop never looked low and the converter armed only after the
+   DCO burst. Transfer at ss_cold lost every running-DCO period. Fix: ref and
+   stop are driven by a balanced inverter pair of the bench's own, and the
+   stop's first gate is 0.84/0.84.
+
+2. The first near-tap run stepped the requested interval across the tap, but
+   the bench drivers put the pins 10.6 ps earlier, so the 41 stops all fell
+   8 to 12 ps before tap 6. Its codes (96 and 97, none flagged) said nothing
+   about the tap. Fix: the near-tap bench measures the driver skew in its
+   locating run and adds it to every requested interval.

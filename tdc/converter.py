@@ -124,9 +124,15 @@ def tran(periods, last=None):
 
 
 def trim_sources(code):
+    """Static trim pins, each through 1 kOhm as from a register. An ideal source
+    right on the pin took the switch-gate kickback and stopped a run at ff_cold
+    with a time step too small."""
     if not 0 <= code <= 63:
         raise ValueError(f"trim code {code} is outside 0 to 63")
-    return [f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(6)]
+    lines = []
+    for bit in range(6):
+        lines += [f"vtrim{bit} trim{bit}_src 0 {{{'vdd' if code >> bit & 1 else 0}}}", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
+    return lines
 
 
 def deck(title, periods, code, folder, logic, control, extra=(), rst_pwl=None, pd_pwl=None, top=None):

@@ -20,7 +20,8 @@ CHUNKS = 2
 
 
 def locate(folder, code):
-    """Interval at which the stop meets tap TAP, and the LSB, from a short run."""
+    """Interval at the pins at which the stop meets tap TAP, the LSB, and the
+    skew that the bench drivers add between the requested and the pin interval."""
     periods = [Period("single", 200.0), Period("single", 330.0)]
     supply = spice.vdd()
     lines = transfer.control(periods, supply)
@@ -28,15 +29,16 @@ def locate(folder, code):
               for k in range(len(periods))]
     text = converter.deck("neartap: locate the tap", periods, code, folder, transfer.LOGIC, lines)
     found = spice.values(spice.run(text, folder, "locate"))
-    crossings, codes, intervals = [], [], []
+    crossings, codes, intervals, skews = [], [], [], []
     for k in range(len(periods)):
         interval = (spice.figure(found, f"stop{k}") - spice.figure(found, f"ref{k}")) * 1e12
         level = spice.figure(found, f"level{k}")
         crossings.append(interval - (level - spice.figure(found, f"tap{TAP}_{k}")) * 1e12)
         codes.append(converter.read_outputs(found, k, supply)[0])
         intervals.append(interval)
+        skews.append(periods[k].interval_ps - interval)
     lsb = (intervals[1] - intervals[0]) / (codes[1] - codes[0])
-    return statistics.mean(crossings), lsb
+    return statistics.mean(crossings), lsb, statistics.mean(skews)
 
 
 def convert(folder, name, intervals, code):
@@ -55,12 +57,14 @@ def main():
     from tdc import trim
     folder = spice.run_folder("build/neartap")
     code = trim.run(folder)[0].code
-    crossing, lsb = locate(folder, code)
+    crossing, lsb, skew = locate(folder, code)
     print(f"tap_interval_ps = {crossing:.2f}")
     print(f"lsb_ps = {lsb:.3f}")
+    print(f"driver_skew_ps = {skew:.2f}")
 
+    # requested intervals carry the driver skew, so that the pins straddle the tap
     count = int(round(2 * SPAN_PS / STEP_PS)) + 1
-    intervals = [round(crossing - SPAN_PS + n * STEP_PS, 2) for n in range(count)]
+    intervals = [round(crossing + skew - SPAN_PS + n * STEP_PS, 2) for n in range(count)]
     chunks = [intervals[n::CHUNKS] for n in range(CHUNKS)]
     with concurrent.futures.ThreadPoolExecutor(CHUNKS) as pool:
         parts = pool.map(lambda args: convert(folder / f"part{args[0]}", f"part{args[0]}", args[1], code), enumerate(chunks))
@@ -70,7 +74,7 @@ def main():
     offset = statistics.median(r[1] - r[0] / lsb for r in results)
     worst = max(abs(r[1] - (offset + r[0] / lsb)) for r in results)
     for interval, value, valid, over, under in results:
-        print(f"* {interval:8.2f} ps  code {value:3d}  valid {int(valid)} ovr {int(over)} unr {int(under)}")
+        print(f"* {interval - crossing:+6.2f} ps from the tap  code {value:3d}  valid {int(valid)} ovr {int(over)} unr {int(under)}")
     print(f"flagged = {len(flagged)}")
     print(f"neartap_err_lsb = {worst:.2f}")
 

@@ -81,7 +81,8 @@ def test_pwl_times_must_rise():
 
 
 def test_trim_code_out_of_range_fails():
-    assert len(converter.trim_sources(63)) == 6
+    assert sum(line.startswith('vtrim') and '{vdd}' in line for line in converter.trim_sources(63)) == 6
+    assert sum('{vdd}' in line for line in converter.trim_sources(5)) == 2
     with pytest.raises(ValueError):
         converter.trim_sources(64)
 

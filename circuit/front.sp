@@ -70,7 +70,8 @@ x8 o7 o8 vdd vss front_inv wn=0.42 wp=0.84 l=1.0
 
 .subckt front ref stop pd sleep start stop_level stop_residue clear vdd vss
 
-* power-down gating at the first gates
+* power-down gating at the first gates; 2/2 and 2/4 because r drives the W2
+* chain, the start pulse and the arm latch
 xpdi  pd   pd_n  vdd vss front_inv
 xgr   ref  pd_n  ref_n vdd vss front_nand2 wn=2.0 wp=2.0
 xir   ref_n r    vdd vss front_inv wn=2.0 wp=4.0
@@ -78,8 +79,10 @@ xir   ref_n r    vdd vss front_inv wn=2.0 wp=4.0
 * stop path: the window blocks the stop pin outside ref-high-until-captured
 * and after capture, so a free-running DCO toggles only a few minimum gates
 xwin  clear stop_q pd stop_en vdd vss front_nor3
+* 0.84/0.84 keeps rise and fall equal, so a 2.4 GHz stop keeps its low phase
+* at ss_cold. The five minimum stages, minimum because they toggle at the DCO
+* rate, put the arming point about 45 ps ahead of a stop at ref.
 xgs   stop stop_en s0 vdd vss front_nand2 wn=0.84 wp=0.84
-* five stages put the arming point about 40 ps ahead of a stop at ref
 xis1  s0 s1 vdd vss front_inv
 xis2  s1 s2 vdd vss front_inv
 xis3  s2 s3 vdd vss front_inv
@@ -87,7 +90,8 @@ xis4  s3 s_n vdd vss front_inv
 xis5  s_n s vdd vss front_inv
 
 * arming: set once ref is high and the stop is low, so that the stop latch
-* takes the first rising stop edge after ref and never a level
+* takes the first rising stop edge after ref and never a level. The wide
+* NAND3 stacks keep the arming and the capture within one gate delay.
 xcl   clear clear_n vdd vss front_inv wn=0.84 wp=1.68
 xas   r s_n clear_n arm_set_n vdd vss front_nand3 wn=2.0 wp=1.0
 xa1   arm_set_n arm_n armed vdd vss front_nand2 wn=1.0 wp=1.0
@@ -103,7 +107,8 @@ xsb1  stop_q sl_a vdd vss front_inv wn=2.0 wp=4.0
 xsb2  sl_a stop_level vdd vss front_inv wn=4.0 wp=8.0
 
 * start pulse: rise at ref, fall at W1, rise again at W2. The buffer sets
-* where a stop at ref lands, about 1.5 coarse steps past tap 0.
+* where a stop at ref lands, about 1.9 coarse steps past tap 0, and the 4/4
+* NAND drives the first coarse stage.
 xrd1  r rd1 vdd vss front_inv
 xrd2  rd1 rd vdd vss front_inv wn=1.0 wp=2.0
 xw2   rd d3 d7 vdd vss front_w2chain

@@ -149,3 +149,25 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    8 to 12 ps before tap 6. Its codes (96 and 97, none flagged) said nothing
    about the tap. Fix: the near-tap bench measures the driver skew in its
    locating run and adds it to every requested interval.
+
+3. A transfer run at ff_cold stopped with a time step too small on the branch
+   of the ideal source that held trim5. The trim switch gates kick back on the
+   pin when the latch nodes move. Fix: the benches drive each trim pin through
+   1 kOhm, as a register would.
+
+7. Open
+=======
+
+1. At ss_cold the fine code sits about 10 codes above its place at tt (fine
+   codes 25 to 32 against 11 to 24), so near the top of a coarse step it
+   saturates at 32 and the transfer bends: 3.95 LSB from the line against
+   3 LSB. The other corners stay within 1.6 LSB. The cause is not found yet.
+   The candidates are the stop-residue replica against the start path, and the
+   sample replica of the fine line, which track temperature differently from
+   the coarse line. The row stands in signoff/pending.
+
+2. The power-down run at ss_cold stops on singular-matrix warnings of its
+   operating point, at body and drain nodes of devices that are all off at
+   -20 C. ngspice goes on, but the bench takes any singular matrix as a
+   failed run, so the row has no value there. The row stands in
+   signoff/pending.

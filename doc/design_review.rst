@@ -213,3 +213,15 @@ The third table holds the findings on the design as built.
      - The power bench drives a free-running DCO through every converting
        period at tt.
      - power bench at tt, row supply_current.
+
+4. Near-tap run
+===============
+
+`make neartap` stepped the stop across coarse tap 6 at tt, with the logic in
+the loop, after a trim search (code 27). The locating run put the tap at
+276.1 ps at the pins and the LSB at 3.94 ps, and the bench drivers added
+3.1 ps of skew, which the requested intervals carry. The 41 stops, measured
+at the pins from 2.02 ps before to 2.02 ps after the tap, gave code 99,
+and code 100 at the last one. None was flagged, and the largest distance from
+the line of slope 1/LSB was 0.52 LSB against 1 LSB. Corner and mismatch runs
+of this case were not made.

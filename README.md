@@ -29,15 +29,16 @@ real-number model is not built, so no figure comes from either.
 
 | figure | value | limit | bench and corner |
 |---|---|---|---|
-| input range, counted from 0 ps | 640.5 ps | at least 420 ps | transfer, tt |
-| mean LSB | 3.96 ps | at most 8 ps (stretch 4 ps at tt) | transfer, tt |
-| largest distance from the fitted line | 0.45 LSB | at most 3 LSB | transfer, tt |
+| input range, counted from 0 ps | 651.2 ps (worst 467.4 ps at ff_cold) | at least 420 ps | transfer, every corner |
+| mean LSB | 3.95 ps (worst 5.44 ps at ss_hot) | at most 8 ps (stretch 4 ps at tt) | transfer, every corner |
+| largest distance from the fitted line | 0.59 LSB (1.55 at ff_cold, 3.95 at ss_cold, unmet) | at most 3 LSB | transfer, every corner |
+| codes with the stop within 2 ps of tap 6 | 41 of 41 within 0.52 LSB of the line, none flagged | within 1 LSB | near-tap run (`make neartap`), tt |
 | coarse step t_c and t_c / 16 | 59.9 ps, 3.75 ps (85.0 ps, 5.31 ps at ss_cold) | | stage, every corner |
 | amplifier gain error over +-0.6 t_c | 2.81 % (worst 3.44 % at ss_cold) | at most 5 %, on the extracted layout | ta, every corner |
 | amplifier alpha, tau, trim code | 179 ps, 797 ps, 27 | | ta, tt |
-| wake-up from pd to the first valid code | 78.2 ns | at most 100 ns | wakeup, tt |
-| power-down current | 1.07 uA (27.3 uA at ff_hot, unmet) | at most 5 uA at ff_hot | power, tt and ff_hot |
-| supply current at 32 MHz | 558.5 uA (unmet) | at most 400 uA | power, tt |
+| wake-up from pd to the first valid code | 78.2 ns | at most 100 ns | wakeup, every corner |
+| power-down current | 1.07 uA (27.4 uA at ff_hot, unmet; the ss_cold run stops on a singular operating point) | at most 5 uA | power, every corner |
+| supply current at 32 MHz | 554.5 uA (unmet) | at most 400 uA | power, tt |
 | arbiter regeneration tau, miss rate | 21.2 ps, 1.4e-15 a conversion | at most 1e-12 | arbiter, tt |
 | DNL, INL, model match | not built | 0.9 LSB, 3 LSB, 1 LSB | |
 
@@ -47,6 +48,23 @@ against the allotment of the architecture plan (uA).
 | front and W2 chains | coarse line | coarse arbiters | tree | amplifier | fine line | fine arbiters | logic | total |
 |---|---|---|---|---|---|---|---|---|
 | 79.1 (60) | 57.4 (70) | 40.2 (20) | 38.3 (8) | 69.2 (65) | 131.2 (40) | 90.4 (25) | 52.8 (40) | 558.5 (328) |
+
+## CI time
+
+The whole CI run on 8 cores took about 55 minutes, of which `signoff run`
+took 50 (3,004 s for the spec check), with three benches at a time. The
+table gives the wall time of each bench at each corner, in seconds. Transfer,
+wakeup and power at tt each start two ngspice runs at once, so their CPU time
+is up to twice the figure.
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| transfer | 622 | 718 | 677 | 683 | 569 |
+| wakeup | 355 | 434 | 388 | 371 | 322 |
+| power | 1336 | 260 | 431 | 416 | 349 |
+| ta | 177 | 196 | 189 | 169 | 184 |
+| stage | 17 | 18 | 16 | 16 | 14 |
+| arbiter | 34 | | | | |
 
 ## Use
 

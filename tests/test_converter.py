@@ -106,3 +106,30 @@ def test_split_core_gives_every_block_its_supply():
         kind = line.split()[-1]
         assert f" vdd_{kind} vss {kind}" in line
     assert re.search(r"(?m)^\.subckt tdc_core_split .* vdd_front .* vdd_farb vss$", text)
+
+
+# ------------------------------------------------------------------------------
+# transfer plan
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, over", [("tt", 5), ("ss_hot", 3)])
+def test_transfer_plan_holds_every_case(monkeypatch, corner, over):
+    from tdc import transfer
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    periods = transfer.plan(60.0)
+    kinds = [period.kind for period in periods]
+    assert kinds.count("none") == 1 and kinds.count("before") == 1
+    inside = sorted(p.interval_ps for p in periods if p.kind in ("dco", "single") and p.interval_ps < 500)
+    assert inside == [0, 70, 150, 200, 230, 300, 380, 420]
+    beyond = sorted(p.interval_ps for p in periods if p.kind == "single" and p.interval_ps >= 500)
+    assert len(beyond) == over and beyond[0] == pytest.approx(10.5 * 60 + 0.5 * 60)
+
+
+def test_transfer_runs_follow_each_missing_stop_with_a_good_one(monkeypatch):
+    from tdc import transfer
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    periods = transfer.plan(60.0)
+    for run in (periods[0::transfer.CHUNKS], periods[1::transfer.CHUNKS]):
+        for k, period in enumerate(run[:-1]):
+            if period.kind in ("none", "before"):
+                assert run[k + 1].kind == "dco"

@@ -26,6 +26,9 @@ xarb12 tap12 stop_level clear c12 cb12 sf12 vdd vss arb
 
 * tree mux to the amplifier
 xcmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 sf0 sf1 sf2 sf3 sf4 sf5 sf6 sf7 sf8 sf9 sf10 sf11 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 stop_residue residue_a residue_b vdd vss cmux
+* tap 12 feeds no tree input, so a gate of the tree's own kind gives it the
+* load of every other tap; without it the last stage ran 2 ps fast
+xgate12 tap12 sf12 gate12 vdd vss cmux_gate
 xta residue_a residue_b trim0 trim1 trim2 trim3 trim4 trim5 amp_a amp_b vdd vss ta_core
 
 * fine line and arbiters

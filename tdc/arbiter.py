@@ -176,25 +176,74 @@ end
 """
 
 
+def timing_deck(header, netlist):
+    """W2 and t_c of this corner: the front's start pulse down a coarse chain
+    whose taps carry an arbiter, a tree gate and the tap wire, as in tdc_core."""
+    taps = 6
+    lines = ["arbiter timing: W2 and t_c",
+             f".include {header}", f".include {netlist}", "",
+             "vdrv vdd 0 {vdd}", "vlow low 0 0",
+             "vref rsrc 0 pwl(0 0 1n 0 1.04n {vdd} 8n {vdd} 8.04n 0)",
+             "xdr1 rsrc rmid vdd 0 cdl_stage", "xdr2 rmid ref vdd 0 cdl_stage",
+             "xfront ref low low low start stop_level stop_residue clear vdd 0 front",
+             "cstop_level stop_level 0 40f", "cstop_residue stop_residue 0 5f",
+             "xhead start t0 vdd 0 cdl_stage"]
+    for tap in range(1, taps + 1):
+        lines += [f"xs{tap} t{tap - 1} t{tap} vdd 0 cdl_stage",
+                  f"xa{tap} t{tap} low clear c{tap} cb{tap} sf{tap} vdd 0 arb",
+                  f"xg{tap} t{tap} sf{tap} g{tap} vdd 0 cmux_gate",
+                  f"cw{tap} t{tap} 0 2f"]
+    lines += [f"xtail t{taps} tail vdd 0 cdl_stage", "",
+              ".control", "set num_threads=1", "save v(vdd) v(t2) v(t4)", "tran 2p 4n",
+              "let half = v(vdd)[0] / 2",
+              "meas tran t2_first when v(t2)=$&half rise=1",
+              "meas tran t2_second when v(t2)=$&half rise=2",
+              "meas tran t4_first when v(t4)=$&half rise=1",
+              "let w2_s = t2_second - t2_first", "print w2_s",
+              "let t_c_s = (t4_first - t2_first) / 2", "print t_c_s",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def available(found):
+    """(available time, t_c) in seconds: the arbiter has W2 less one coarse step,
+    because the next tap's decision must settle before this tap's second edge."""
+    w2 = spice.figure(found, "w2_s")
+    t_c = spice.figure(found, "t_c_s")
+    if not (0 < t_c < w2 < 10e-9):
+        raise spice.SimulationError(f"W2 {w2:g} s and t_c {t_c:g} s are not plausible")
+    return w2 - t_c, t_c
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tdc.arbiter", description=__doc__.splitlines()[0])
-    parser.add_argument("--available-ps", type=float, required=True,
-                        help="time from the tap edge at the arbiter to the latest valid output")
-    parser.add_argument("--tc-ps", type=float, required=True, help="coarse step t_c")
+    parser.add_argument("--available-ps", type=float,
+                        help="time from the tap edge at the arbiter to the latest valid output; measured when not given")
+    parser.add_argument("--tc-ps", type=float, help="coarse step t_c; measured when not given")
     parser.add_argument("--folder", default="/tmp/tdc_arbiter", help="run folder without signoff")
     parser.add_argument("--log", help="read this ngspice log instead of simulating")
     args = parser.parse_args(argv)
 
     try:
+        if (args.available_ps is None) != (args.tc_ps is None):
+            raise ValueError("give both --available-ps and --tc-ps, or neither")
         if args.log:
             text = Path(args.log).read_text()
         else:
             folder = spice.run_folder(args.folder)
-            text = spice.run(deck(spice.header(folder), spice.netlist(folder, ["arb", "cdl_stage"])), folder, "arbiter")
+            cells = spice.netlist(folder, ["arb", "cdl_stage", "front", "cmux"])
+            text = spice.run(deck(spice.header(folder), cells), folder, "arbiter")
+        if args.available_ps is None:
+            if args.log:
+                raise ValueError("a log alone gives no W2 and t_c; give --available-ps and --tc-ps")
+            timing = spice.values(spice.run(timing_deck(spice.header(folder), cells), folder, "timing"))
+            span, step = available(timing)
+        else:
+            span, step = args.available_ps * 1e-12, args.tc_ps * 1e-12
         found = spice.values(text)
         rows = points(found)
         tau, intercepts = fit(rows)
-        rate = miss_rate(tau, intercepts, args.available_ps * 1e-12, args.tc_ps * 1e-12)
+        rate = miss_rate(tau, intercepts, span, step)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -204,6 +253,8 @@ def main(argv=None):
         print(f"{dt * 1e15:11.3f} {t_res * 1e12:12.2f}")
     if "offset" in found:
         print(f"offset_ps = {spice.figure(found, 'offset') * 1e12:.4f}")
+    print(f"available_ps = {span * 1e12:.2f}")
+    print(f"t_c_ps = {step * 1e12:.2f}")
     print(f"tau_ps = {tau * 1e12:.3f}")
     print(f"window_fs = {window(tau, intercepts) * 1e15:.4g}")
     print(f"miss_rate = {rate:.3e}")

@@ -104,17 +104,20 @@ def active():
     return [(-0.3e-9, 2.6e-9 * slow, GRID_STEP), (2.6e-9 * slow, 6.5e-9 * slow, SLOW_GRID_STEP)]
 
 
-def grid_source(periods):
+def grid_source(periods, idle=()):
     """A PWL on a dummy node with points spaced as active() says. Its
-    breakpoints hold the time step there, while the idle rest of the period
-    runs at COARSE_STEP."""
-    points = []
+    breakpoints hold the time step there, while the idle rest of the period,
+    and every period listed in idle (held in power-down), runs at COARSE_STEP."""
+    points = [(0.0, 0.0)]
     parts = active()
     for k in range(len(periods)):
+        if k in idle:
+            continue
         for first, last, step in parts:
             begin, end = start(k) + first, start(k) + last
             count = int(round((end - begin) / step))
             points += [(begin + n * step, 0.0) for n in range(count + (last == parts[-1][1]))]
+    points.append((points[-1][0] + COARSE_STEP, 0.0))
     return [f"vgrid grid 0 {_pwl(points)}", "rgrid grid 0 1k"]
 
 
@@ -135,7 +138,7 @@ def trim_sources(code):
     return lines
 
 
-def deck(title, periods, code, folder, logic, control, extra=(), rst_pwl=None, pd_pwl=None, top=None):
+def deck(title, periods, code, folder, logic, control, extra=(), rst_pwl=None, pd_pwl=None, top=None, idle=()):
     """The deck text. logic is a file that defines .subckt tdc_logic."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -175,7 +178,7 @@ def deck(title, periods, code, folder, logic, control, extra=(), rst_pwl=None, p
         *[f"cload_{name} {name} 0 5f" for name in dout.split() + ["valid", "ovr", "unr"]],
         *extra, "",
         "* time-step control only, not connected to the macro",
-        *grid_source(periods), "",
+        *grid_source(periods, idle), "",
         ".option klu",
         # the bridges make ngspice cut trtol to 1 for the whole circuit, which
         # triples the time points; the grid already holds the active part

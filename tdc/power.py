@@ -17,7 +17,9 @@ LOGIC = spice.ROOT / "build/logic/tdc_logic_cells.spice"
 CORE = spice.CIRCUIT / "tdc_core.sp"
 TRIM_CODE = 32
 INTERVALS_PS = [40, 120, 200, 280, 90]    # the first and last periods settle and read out
+PD_PERIODS = 3
 GROUPS = ["front", "cdl", "arb", "cmux", "ta_core", "fdl", "farb"]
+MEMBERS = {"cmux_gate": "cmux"}     # cells placed beside a block that count with it
 
 
 def split_core():
@@ -36,9 +38,10 @@ def split_core():
             line = ".ends tdc_core_split"
         elif line.startswith("x"):
             kind = line.split()[-1]
-            if kind not in GROUPS:
+            group = MEMBERS.get(kind, kind)
+            if group not in GROUPS:
                 raise ValueError(f"tdc_core instance of {kind} has no supply group")
-            line = re.sub(r" vdd vss (\S+)$", rf" vdd_{kind} vss \1", line)
+            line = re.sub(r" vdd vss (\S+)$", rf" vdd_{group} vss \1", line)
         lines.append(line)
     return "\n".join(lines)
 
@@ -61,41 +64,53 @@ def window(first, last):
     return converter.start(first), converter.start(last + 1)
 
 
-def simulate(folder, name, periods, pd, spans, last):
+def simulate(folder, name, periods, pd, spans, last, idle):
     lines = [converter.tran(periods, last=last)]
     for span, (begin, end) in spans.items():
         lines += [f"meas tran ia_{span} avg i(vdda) from={begin:.6e} to={end:.6e}",
                   f"meas tran id_{span} avg i(vddd) from={begin:.6e} to={end:.6e}"]
-        if span == "conv":
-            lines += [f"meas tran ib_{group} avg i(vblock_{group}) from={begin:.6e} to={end:.6e}" for group in GROUPS]
+        lines += [f"meas tran ib_{span}_{group} avg i(vblock_{group}) from={begin:.6e} to={end:.6e}" for group in GROUPS]
     text = converter.deck(f"power: {name}, logic as kit cells", periods, TRIM_CODE, folder, LOGIC, lines,
-                          pd_pwl=pd, top=top_lines(folder))
+                          pd_pwl=pd, top=top_lines(folder), idle=idle)
     return spice.values(spice.run(text, folder, name))
+
+
+def figures(found, spans):
+    """Printed figures in uA from the averaged currents of each span. A supply
+    source carries its load current as a negative current, and each block's
+    zero-volt source is placed from vdda into the block, so it carries the
+    block's current as a positive one."""
+    names = {"conv": "idd", "pd": "ipd"}
+    values = {}
+    for span in spans:
+        label = names[span]
+        analog = -spice.figure(found, f"ia_{span}") * 1e6
+        logic = -spice.figure(found, f"id_{span}") * 1e6
+        for group in GROUPS:
+            values[f"{label}_{group}_ua"] = spice.figure(found, f"ib_{span}_{group}") * 1e6
+        values[f"{label}_analog_ua"] = analog
+        values[f"{label}_logic_ua"] = logic
+        values[f"{label}_ua"] = analog + logic
+    return values
 
 
 def main():
     folder = spice.run_folder("build/power")
-    runs = {"pd": ([Period("dco", 100.0)] * 3, "{vdd}", {"pd": window(1, 1)}, 1)}
+    # pd is high from the start, so no period converts and none needs the grid
+    runs = {"pd": ([Period("dco", 100.0)] * PD_PERIODS, "{vdd}", {"pd": window(1, PD_PERIODS - 2)}, PD_PERIODS - 2,
+                   range(PD_PERIODS))}
     if spice.corner() == "tt":
         # the DCO runs through every converting period, as in the loop
         runs["conv"] = ([Period("run", float(t)) for t in INTERVALS_PS], None, {"conv": window(1, len(INTERVALS_PS) - 2)},
-                        len(INTERVALS_PS) - 2)
+                        len(INTERVALS_PS) - 2, ())
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         jobs = [pool.submit(simulate, folder / name, name, *settings) for name, settings in runs.items()]
         found = {}
         for job in jobs:
             found |= job.result()
 
-    # a supply source carries its load current as a negative current
-    if "conv" in runs:
-        for group in GROUPS:
-            print(f"idd_{group}_ua = {spice.figure(found, f'ib_{group}') * 1e6:.2f}")
-        print(f"idd_analog_ua = {-spice.figure(found, 'ia_conv') * 1e6:.2f}")
-        print(f"idd_logic_ua = {-spice.figure(found, 'id_conv') * 1e6:.2f}")
-        print(f"idd_ua = {-(spice.figure(found, 'ia_conv') + spice.figure(found, 'id_conv')) * 1e6:.2f}")
-    print(f"ipd_analog_ua = {-spice.figure(found, 'ia_pd') * 1e6:.3f}")
-    print(f"ipd_logic_ua = {-spice.figure(found, 'id_pd') * 1e6:.3f}")
-    print(f"ipd_ua = {-(spice.figure(found, 'ia_pd') + spice.figure(found, 'id_pd')) * 1e6:.3f}")
+    for name, value in figures(found, runs).items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

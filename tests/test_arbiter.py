@@ -83,3 +83,23 @@ def test_missing_figures_fail(tmp_path):
 def test_unequal_points_fail():
     with pytest.raises(spice.SimulationError):
         arbiter.points({"dt": [1e-12, 1e-13], "t_res": [300e-12], "side": [1.0, 1.0]})
+
+
+def test_available_time_is_w2_less_one_step():
+    span, step = arbiter.available({"w2_s": [1.08e-9], "t_c_s": [60e-12]})
+    assert span == pytest.approx(1.02e-9) and step == pytest.approx(60e-12)
+
+
+def test_swapped_timing_figures_fail():
+    with pytest.raises(spice.SimulationError):
+        arbiter.available({"w2_s": [60e-12], "t_c_s": [1.08e-9]})
+
+
+def test_missing_timing_figure_fails():
+    with pytest.raises(spice.SimulationError):
+        arbiter.available({"w2_s": [1.08e-9]})
+
+
+def test_log_alone_needs_both_timing_figures():
+    assert arbiter.main(["--log", str(CASES / "arbiter_synthetic.log")]) == 1
+    assert arbiter.main(["--log", str(CASES / "arbiter_synthetic.log"), "--tc-ps", "70"]) == 1

@@ -104,7 +104,9 @@ def test_split_core_gives_every_block_its_supply():
     assert instances
     for line in instances:
         kind = line.split()[-1]
-        assert f" vdd_{kind} vss {kind}" in line
+        group = power.MEMBERS.get(kind, kind)
+        assert f" vdd_{group} vss {kind}" in line
+    assert any(line.endswith("vdd_cmux vss cmux_gate") for line in instances)
     assert re.search(r"(?m)^\.subckt tdc_core_split .* vdd_front .* vdd_farb vss$", text)
 
 

@@ -1,6 +1,6 @@
 farb_cases  fine arbiter: tap first, sample first
 * ------------------------------------------------------------------------------
-* farb_cases.sp  fine arbiter decision and hold testbench
+* farb_cases.sp  fine arbiter decision testbench
 * ------------------------------------------------------------------------------
 * Run with the PDK models loaded ahead of this deck (signoff supplies them, with
 * .param vdd). Each case is one 31.25 ns reference period.
@@ -8,6 +8,7 @@ farb_cases  fine arbiter: tap first, sample first
 .include ../circuit/cdl_stage.sp
 .include ../circuit/fdl_stage.sp
 .include ../circuit/farb.sp
+.include ../circuit/fdl.sp
 
 * ------------------------------------------------------------------------------
 * supplies
@@ -29,14 +30,14 @@ vclr kin 0 pwl(0 {vdd} 0.3n {vdd} 0.34n 0 16n 0 16.04n {vdd} 19n {vdd} 19.04n 0
 + 47.25n 0 47.29n {vdd} 50.25n {vdd} 50.29n 0)
 
 * ------------------------------------------------------------------------------
-* drivers: coarse stages into two fine stages
+* drivers: coarse stages into two fine stages, and the sample buffer
 * ------------------------------------------------------------------------------
 xdp  pin  inp  vdd 0 cdl_stage
 xdn  nin  inn  vdd 0 cdl_stage
-xf1  inp  inn  f1p  f1n  vdd 0 fdl_stage
-xf2  f1p  f1n  tap  tapn vdd 0 fdl_stage
-xds1 sin  smid vdd 0 cdl_stage
-xds2 smid sample vdd 0 cdl_stage
+xf1  inn  inp  f1r  f1f  vdd 0 fdl_stage
+xf2  f1f  f1r  tap  tapf vdd 0 fdl_stage
+xds1 sin  smid vdd 0 fdl_invfall
+xds2 smid sample vdd 0 fdl_invsample
 xdk1 kin  kmid vdd 0 cdl_stage
 xdk2 kmid clear vdd 0 cdl_stage
 
@@ -51,9 +52,9 @@ xdut tap_dut sample clear f vdut 0 farb
 * loads
 * ------------------------------------------------------------------------------
 * tap node: the next fine stage
-xnext tap tapn nxp nxn vdd 0 fdl_stage
-* sample fans out to 32 arbiters, as wire and gates
-csam sample 0 20f
+xnext tapf tap nxr nxf vdd 0 fdl_stage
+* sample fans out to 31 more arbiters and 40 fF of wire
+csam sample 0 85f
 * f: capture flop and wire
 cf f 0 4f
 

@@ -26,12 +26,13 @@ xn2b s2  q1   vss vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7
 * ------------------------------------------------------------------------------
 * Every pfet from here on is 0.18 long. Most of them are off in power-down,
 * where a 0.15 pfet leaks about 40 nA/um at ff_hot and 0.18 about 40 times less.
+* Those that pull the resolved edges up are 30 % wider to keep their speed.
 * Each output rises only when its own NAND output is a threshold below the other, so
 * both stay low while the pair hovers. The two halves are identical to avoid offset,
 * and the pfets are minimum to keep load off q1 and q2.
-xpft tf  q1   q2  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpft tf  q1   q2  vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xnft tf  q1   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfs sfr q2   q1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfs sfr q2   q1  vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xnfs sfr q2   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * first buffers, minimum, equal on both sides
@@ -41,9 +42,9 @@ xpsb sfb sfr  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 
 xnsb sfb sfr  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second buffers, sf drives one cmux gate and its wire
-xpto set tfb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpto set tfb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.3190 as=0.3190 pd=2.78 ps=2.78
 xnto set tfb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpso sf  sfb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpso sf  sfb  vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.6380 as=0.6380 pd=4.98 ps=4.98
 xnso sf  sfb  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
@@ -66,7 +67,7 @@ xnb2 holdb set    h3  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xnb3 h3    clearb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output drivers, each steers two tree gates and a wire to the logic
-xpco c    holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpco c    holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.6380 as=0.6380 pd=4.98 ps=4.98
 xnco c    holdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpcb cb   hold  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xncb cb   hold  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

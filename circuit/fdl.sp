@@ -4,159 +4,117 @@
 
 .subckt fdl amp_a amp_b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 sample vdd vss
 
-* rail drivers: the complement rail leads by one inverter until the
+* rail drivers: the falling rail leads by one inverter until the
 * cross-coupling of the two front dummies pulls the rails together
-xai1 amp_a an vdd vss fdl_inv
-xai2 an ap vdd vss fdl_inv
-xbi1 amp_b bn vdd vss fdl_inv
-xbi2 bn bp vdd vss fdl_inv
+xai1 amp_a af    vdd vss fdl_invfall
+xai2 af    ar    vdd vss fdl_invrise
+xbi1 amp_b bf    vdd vss fdl_invfall
+xbi2 bf    br    vdd vss fdl_invrise
 
-* main line, tapped on the rising rail
-xad0  ap     an     adp0   adn0   vdd vss fdl_stage
-xad1  adp0   adn0   adp1   adn1   vdd vss fdl_stage
-xa0  adp1   adn1   ap0    tap0   vdd vss fdl_stage
-xa1  ap0    tap0   tap1   an1    vdd vss fdl_stage
-xa2  tap1   an1    ap2    tap2   vdd vss fdl_stage
-xa3  ap2    tap2   tap3   an3    vdd vss fdl_stage
-xa4  tap3   an3    ap4    tap4   vdd vss fdl_stage
-xa5  ap4    tap4   tap5   an5    vdd vss fdl_stage
-xa6  tap5   an5    ap6    tap6   vdd vss fdl_stage
-xa7  ap6    tap6   tap7   an7    vdd vss fdl_stage
-xa8  tap7   an7    ap8    tap8   vdd vss fdl_stage
-xa9  ap8    tap8   tap9   an9    vdd vss fdl_stage
-xa10 tap9   an9    ap10   tap10  vdd vss fdl_stage
-xa11 ap10   tap10  tap11  an11   vdd vss fdl_stage
-xa12 tap11  an11   ap12   tap12  vdd vss fdl_stage
-xa13 ap12   tap12  tap13  an13   vdd vss fdl_stage
-xa14 tap13  an13   ap14   tap14  vdd vss fdl_stage
-xa15 ap14   tap14  tap15  an15   vdd vss fdl_stage
-xa16 tap15  an15   ap16   tap16  vdd vss fdl_stage
-xa17 ap16   tap16  tap17  an17   vdd vss fdl_stage
-xa18 tap17  an17   ap18   tap18  vdd vss fdl_stage
-xa19 ap18   tap18  tap19  an19   vdd vss fdl_stage
-xa20 tap19  an19   ap20   tap20  vdd vss fdl_stage
-xa21 ap20   tap20  tap21  an21   vdd vss fdl_stage
-xa22 tap21  an21   ap22   tap22  vdd vss fdl_stage
-xa23 ap22   tap22  tap23  an23   vdd vss fdl_stage
-xa24 tap23  an23   ap24   tap24  vdd vss fdl_stage
-xa25 ap24   tap24  tap25  an25   vdd vss fdl_stage
-xa26 tap25  an25   ap26   tap26  vdd vss fdl_stage
-xa27 ap26   tap26  tap27  an27   vdd vss fdl_stage
-xa28 tap27  an27   ap28   tap28  vdd vss fdl_stage
-xa29 ap28   tap28  tap29  an29   vdd vss fdl_stage
-xa30 tap29  an29   ap30   tap30  vdd vss fdl_stage
-xa31 ap30   tap30  tap31  an31   vdd vss fdl_stage
-xae0  tap31  an31   aep0   aen0   vdd vss fdl_stage
-xae1  aep0   aen0   aep1   aen1   vdd vss fdl_stage
+* main line, stage ports: falling in, rising in, rising out, falling out
+xad0  af     ar     adr0   adf0   vdd vss fdl_stage
+xad1  adf0   adr0   adr1   adf1   vdd vss fdl_stage
+xa0   adf1   adr1   tap0   af0    vdd vss fdl_stage
+xa1   af0    tap0   tap1   af1    vdd vss fdl_stage
+xa2   af1    tap1   tap2   af2    vdd vss fdl_stage
+xa3   af2    tap2   tap3   af3    vdd vss fdl_stage
+xa4   af3    tap3   tap4   af4    vdd vss fdl_stage
+xa5   af4    tap4   tap5   af5    vdd vss fdl_stage
+xa6   af5    tap5   tap6   af6    vdd vss fdl_stage
+xa7   af6    tap6   tap7   af7    vdd vss fdl_stage
+xa8   af7    tap7   tap8   af8    vdd vss fdl_stage
+xa9   af8    tap8   tap9   af9    vdd vss fdl_stage
+xa10  af9    tap9   tap10  af10   vdd vss fdl_stage
+xa11  af10   tap10  tap11  af11   vdd vss fdl_stage
+xa12  af11   tap11  tap12  af12   vdd vss fdl_stage
+xa13  af12   tap12  tap13  af13   vdd vss fdl_stage
+xa14  af13   tap13  tap14  af14   vdd vss fdl_stage
+xa15  af14   tap14  tap15  af15   vdd vss fdl_stage
+xa16  af15   tap15  tap16  af16   vdd vss fdl_stage
+xa17  af16   tap16  tap17  af17   vdd vss fdl_stage
+xa18  af17   tap17  tap18  af18   vdd vss fdl_stage
+xa19  af18   tap18  tap19  af19   vdd vss fdl_stage
+xa20  af19   tap19  tap20  af20   vdd vss fdl_stage
+xa21  af20   tap20  tap21  af21   vdd vss fdl_stage
+xa22  af21   tap21  tap22  af22   vdd vss fdl_stage
+xa23  af22   tap22  tap23  af23   vdd vss fdl_stage
+xa24  af23   tap23  tap24  af24   vdd vss fdl_stage
+xa25  af24   tap24  tap25  af25   vdd vss fdl_stage
+xa26  af25   tap25  tap26  af26   vdd vss fdl_stage
+xa27  af26   tap26  tap27  af27   vdd vss fdl_stage
+xa28  af27   tap27  tap28  af28   vdd vss fdl_stage
+xa29  af28   tap28  tap29  af29   vdd vss fdl_stage
+xa30  af29   tap29  tap30  af30   vdd vss fdl_stage
+xa31  af30   tap30  tap31  af31   vdd vss fdl_stage
+* end dummy loads tap 31 like every other tap
+xae   af31   tap31  aer    aef    vdd vss fdl_stage
 
-* idle rail of the main line carries the same tap load
-xal0  ap0   vdd vss fdl_tapload
-xal1  an1   vdd vss fdl_tapload
-xal2  ap2   vdd vss fdl_tapload
-xal3  an3   vdd vss fdl_tapload
-xal4  ap4   vdd vss fdl_tapload
-xal5  an5   vdd vss fdl_tapload
-xal6  ap6   vdd vss fdl_tapload
-xal7  an7   vdd vss fdl_tapload
-xal8  ap8   vdd vss fdl_tapload
-xal9  an9   vdd vss fdl_tapload
-xal10 ap10  vdd vss fdl_tapload
-xal11 an11  vdd vss fdl_tapload
-xal12 ap12  vdd vss fdl_tapload
-xal13 an13  vdd vss fdl_tapload
-xal14 ap14  vdd vss fdl_tapload
-xal15 an15  vdd vss fdl_tapload
-xal16 ap16  vdd vss fdl_tapload
-xal17 an17  vdd vss fdl_tapload
-xal18 ap18  vdd vss fdl_tapload
-xal19 an19  vdd vss fdl_tapload
-xal20 ap20  vdd vss fdl_tapload
-xal21 an21  vdd vss fdl_tapload
-xal22 ap22  vdd vss fdl_tapload
-xal23 an23  vdd vss fdl_tapload
-xal24 ap24  vdd vss fdl_tapload
-xal25 an25  vdd vss fdl_tapload
-xal26 ap26  vdd vss fdl_tapload
-xal27 an27  vdd vss fdl_tapload
-xal28 ap28  vdd vss fdl_tapload
-xal29 an29  vdd vss fdl_tapload
-xal30 ap30  vdd vss fdl_tapload
-xal31 an31  vdd vss fdl_tapload
+* Replica on amp_b. Its stages are smaller and carry no tap loads, so each
+* is about 1.17 fine steps and uses two thirds of the charge of a line
+* stage. The ratio holds within 1.5 % from ff_cold to ss_hot, which moves
+* the sample by less than 0.3 of a fine step. The sample fires 12 stages
+* after amp_b, near the middle of the fine span.
+xbd0  bf     br     bdr0   bdf0   vdd vss fdl_rstage
+xbd1  bdf0   bdr0   bdr1   bdf1   vdd vss fdl_rstage
+xb0   bdf1   bdr1   br0    bf0    vdd vss fdl_rstage
+xb1   bf0    br0    br1    bf1    vdd vss fdl_rstage
+xb2   bf1    br1    br2    bf2    vdd vss fdl_rstage
+xb3   bf2    br2    br3    bf3    vdd vss fdl_rstage
+xb4   bf3    br3    br4    bf4    vdd vss fdl_rstage
+xb5   bf4    br4    br5    bf5    vdd vss fdl_rstage
+xb6   bf5    br5    br6    bf6    vdd vss fdl_rstage
+xb7   bf6    br6    br7    bf7    vdd vss fdl_rstage
+xb8   bf7    br7    br8    bf8    vdd vss fdl_rstage
+xb9   bf8    br8    br9    bf9    vdd vss fdl_rstage
 
-* replica on amp_b: the sample fires 14 stages late, near the middle
-* of the fine span, with the same stage and tap loads
-xbd0  bp     bn     bdp0   bdn0   vdd vss fdl_stage
-xbd1  bdp0   bdn0   bdp1   bdn1   vdd vss fdl_stage
-xb0  bdp1   bdn1   bp0    bn0    vdd vss fdl_stage
-xb1  bp0    bn0    bp1    bn1    vdd vss fdl_stage
-xb2  bp1    bn1    bp2    bn2    vdd vss fdl_stage
-xb3  bp2    bn2    bp3    bn3    vdd vss fdl_stage
-xb4  bp3    bn3    bp4    bn4    vdd vss fdl_stage
-xb5  bp4    bn4    bp5    bn5    vdd vss fdl_stage
-xb6  bp5    bn5    bp6    bn6    vdd vss fdl_stage
-xb7  bp6    bn6    bp7    bn7    vdd vss fdl_stage
-xb8  bp7    bn7    bp8    bn8    vdd vss fdl_stage
-xb9  bp8    bn8    bp9    bn9    vdd vss fdl_stage
-xb10 bp9    bn9    bp10   bn10   vdd vss fdl_stage
-xb11 bp10   bn10   bp11   bn11   vdd vss fdl_stage
-xb12 bp11   bn11   bp12   bn12   vdd vss fdl_stage
-xb13 bp12   bn12   bp13   bn13   vdd vss fdl_stage
-xb14 bp13   bn13   bp14   bn14   vdd vss fdl_stage
-xb15 bp14   bn14   bp15   bn15   vdd vss fdl_stage
-xblp0  bp0   vdd vss fdl_tapload
-xbln0  bn0   vdd vss fdl_tapload
-xblp1  bp1   vdd vss fdl_tapload
-xbln1  bn1   vdd vss fdl_tapload
-xblp2  bp2   vdd vss fdl_tapload
-xbln2  bn2   vdd vss fdl_tapload
-xblp3  bp3   vdd vss fdl_tapload
-xbln3  bn3   vdd vss fdl_tapload
-xblp4  bp4   vdd vss fdl_tapload
-xbln4  bn4   vdd vss fdl_tapload
-xblp5  bp5   vdd vss fdl_tapload
-xbln5  bn5   vdd vss fdl_tapload
-xblp6  bp6   vdd vss fdl_tapload
-xbln6  bn6   vdd vss fdl_tapload
-xblp7  bp7   vdd vss fdl_tapload
-xbln7  bn7   vdd vss fdl_tapload
-xblp8  bp8   vdd vss fdl_tapload
-xbln8  bn8   vdd vss fdl_tapload
-xblp9  bp9   vdd vss fdl_tapload
-xbln9  bn9   vdd vss fdl_tapload
-xblp10 bp10  vdd vss fdl_tapload
-xbln10 bn10  vdd vss fdl_tapload
-xblp11 bp11  vdd vss fdl_tapload
-xbln11 bn11  vdd vss fdl_tapload
-xblp12 bp12  vdd vss fdl_tapload
-xbln12 bn12  vdd vss fdl_tapload
-xblp13 bp13  vdd vss fdl_tapload
-xbln13 bn13  vdd vss fdl_tapload
-xblp14 bp14  vdd vss fdl_tapload
-xbln14 bn14  vdd vss fdl_tapload
-xblp15 bp15  vdd vss fdl_tapload
-xbln15 bn15  vdd vss fdl_tapload
-
-* sample buffer drives 32 fine arbiters and about 40 fF of wire
-xsb1 bp13 sb_n vdd vss fdl_inv
-xsb2 sb_n sample vdd vss fdl_invx4
+* the first sample inverter loads the last replica node like a next stage,
+* the second drives 32 fine arbiters and about 40 fF of wire
+xsb1 br9   sb_n   vdd vss fdl_rinvfall
+xsb2 sb_n  sample vdd vss fdl_invsample
 cw_sample sample vss 40f
 
 .ends fdl
 
-* 2/4 inverter, as in the line
-.subckt fdl_inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends fdl_inv
+* ------------------------------------------------------------------------------
+* inverters sized for one edge a conversion, as the stage rails
+* ------------------------------------------------------------------------------
+.subckt fdl_invfall a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.1  l=0.15 ad=0.319  as=0.319  pd=2.78 ps=2.78
+.ends fdl_invfall
 
-* sample driver, four times the line inverter
-.subckt fdl_invx4 a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends fdl_invx4
+.subckt fdl_invrise a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.8  l=0.18 ad=0.812  as=0.812  pd=6.18 ps=6.18
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends fdl_invrise
 
-* dummy load equal to one fine arbiter input
+.subckt fdl_invsample a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.18 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends fdl_invsample
+
+* replica stage, ports and orientation as fdl_stage
+.subckt fdl_rstage inp inn outp outn vdd vss
+xpp  outp inp  vdd vdd sky130_fd_pr__pfet_01v8 w=1.9  l=0.18 ad=0.551  as=0.551  pd=4.38 ps=4.38
+xnp  outp inp  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn  outn inn  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnn  outn inn  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xpcp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xncp outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcn outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xncn outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwp  outp vss 1.0f
+cwn  outn vss 1.0f
+.ends fdl_rstage
+
+.subckt fdl_rinvfall a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+.ends fdl_rinvfall
+
+* Gate load equal to one fine arbiter input. Drains sit on the rails, so
+* the load has no leakage path in power-down.
 .subckt fdl_tapload a vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn vss a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends fdl_tapload

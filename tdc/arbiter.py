@@ -16,7 +16,8 @@ from pathlib import Path
 from tdc import spice
 
 DECADES = [1e-12, 1e-13, 1e-14, 1e-15]
-BISECTIONS = 24
+BISECTIONS = 26
+WINDOW = 60e-12
 
 
 # ------------------------------------------------------------------------------
@@ -124,14 +125,14 @@ save v(vdd) v(tap) v(c) v(sf)
 * balance point by bisection, c high means the tap won
 * Shell variables carry the bracket, because each run opens a new plot that hides
 * the vectors of the last.
-set low = -20e-12
-set high = 20e-12
+set low = {-WINDOW}
+set high = {WINDOW}
 let k = 0
 while k lt {BISECTIONS}
   let mid = ($low + $high)/2
   alterparam dstop = $&mid
   reset
-  tran 1p 2.5n
+  tran 1p 4n
   let last = length(v(c)) - 1
   if v(c)[last] gt v(vdd)[0]/2
     set high = "$&mid"
@@ -150,7 +151,7 @@ foreach sign 1 -1
     let at = $balance + $sign*$step
     alterparam dstop = $&at
     reset
-    tran 1p 3n
+    tran 1p 4.5n
     let dt = $sign*$step
     let half = v(vdd)[0]/2
     let last = length(v(c)) - 1
@@ -241,6 +242,8 @@ def main(argv=None):
         else:
             span, step = args.available_ps * 1e-12, args.tc_ps * 1e-12
         found = spice.values(text)
+        if abs(spice.figure(found, "dt_bal")) > 0.95 * WINDOW:
+            raise spice.SimulationError(f"balance point at the edge of the +-{WINDOW * 1e12:g} ps search")
         rows = points(found)
         tau, intercepts = fit(rows)
         rate = miss_rate(tau, intercepts, span, step)

@@ -101,6 +101,13 @@ def measure(folder, code, t_c_ps):
     return assess([sample for sample, _, _ in records], t_unr, t_ovr, guard_ps=0.5 * t_c_ps), t_unr, t_ovr
 
 
+def coarse_step(t_unr, t_ovr):
+    """The converter's own coarse step: tap 0 to the end tap 12 is twelve steps."""
+    if not t_ovr > t_unr:
+        raise ValueError(f"the end tap ({t_ovr:.1f} ps) does not follow tap 0 ({t_unr:.1f} ps)")
+    return (t_ovr - t_unr) / 12
+
+
 def main():
     folder = spice.run_folder("build/transfer")
     found, _ = trim.run(folder)
@@ -112,6 +119,8 @@ def main():
     print(f"range_ps = {result.range_ps:.2f}")
     print(f"lsb_ps = {result.lsb_ps:.4f}")
     print(f"fit_err_lsb = {result.fit_err_lsb:.3f}")
+    print(f"t_c_ps = {coarse_step(t_unr, t_ovr):.3f}")
+    print(f"codes_per_step = {coarse_step(t_unr, t_ovr) / result.lsb_ps:.3f}")
 
 
 if __name__ == "__main__":

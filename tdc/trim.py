@@ -18,7 +18,7 @@ from pathlib import Path
 
 from tdc import spice
 
-CELLS = ["cdl_stage", "fdl_stage", "ta_core"]
+CELLS = ["cdl_stage", "arb", "cmux", "fdl_stage", "farb", "ta_core"]
 BITS = 6
 LAST = 2 ** BITS - 1
 
@@ -134,26 +134,27 @@ def pulses(shifts, level="{vdd}"):
 
 
 def bench_netlist():
-    lines = ["vdd  vdd  0 {vdd}", "vdda vdda 0 {vdd}", "vss  vss  0 0", ""]
+    lines = [f".include {spice.CIRCUIT / 'fdl.sp'}", "",
+             "vdd  vdd  0 {vdd}", "vdda vdda 0 {vdd}", "vss  vss  0 0", "vlow low 0 0", ""]
 
-    lines += ["* coarse chain, each tap loaded by an arbiter and a tree gate",
+    lines += ["* coarse chain, each tap loaded as in tdc_core",
               "vcs cs 0 pwl(0 0 200p 0 240p {vdd})",
               "xcd1 cs  cs1 vdd vss bench_drive",
               "xcd2 cs1 c0  vdd vss bench_drive"]
     for stage in range(1, CHAIN + 1):
         lines += [f"xc{stage} c{stage - 1} c{stage} vdd vss cdl_stage",
-                  f"xca{stage} c{stage} vdd vss bench_gate",
-                  f"xcb{stage} c{stage} vdd vss bench_gate"]
+                  f"xca{stage} c{stage} low low cq{stage} cb{stage} sf{stage} vdd vss arb",
+                  f"xcg{stage} c{stage} sf{stage} cg{stage} vdd vss cmux_gate",
+                  f"cct{stage} c{stage} vss 2f"]
 
-    lines += ["", "* fine chain, each stage tapped on its rising rail",
+    lines += ["", "* fine chain, p rising and n falling, an arbiter on every rising node",
               "vfs fs 0 pwl(0 0 200p 0 240p {vdd})",
               "xfd1 fs  fs1 vdd vss bench_drive",
               "xfd2 fs1 f0p vdd vss bench_drive",
               "xfd3 f0p f0n vdd vss bench_drive"]
     for stage in range(1, CHAIN + 1):
-        rail = "n" if stage % 2 else "p"
-        lines += [f"xf{stage} f{stage - 1}p f{stage - 1}n f{stage}p f{stage}n vdd vss fdl_stage",
-                  f"xfa{stage} f{stage}{rail} vdd vss bench_gate"]
+        lines += [f"xf{stage} f{stage - 1}n f{stage - 1}p f{stage}p f{stage}n vdd vss fdl_stage",
+                  f"xfa{stage} f{stage}p low low ff{stage} vdd vss farb"]
 
     lines += ["", "* amplifier inputs through the coarse tree path"]
     for side in "ab":
@@ -171,25 +172,18 @@ def bench_netlist():
     trims = " ".join(f"trim{bit}" for bit in range(BITS))
     lines += ["", f"xta in_a in_b {trims} out_a out_b vdda vss ta_core", ""]
 
-    lines += ["* fine line on out_a, replica on out_b"]
+    lines += ["* amplifier loads, the inputs of the fine line and its replica"]
     for side in "ab":
-        lines.append(f"xl{side}0 out_{side} l{side}0n vdd vss bench_drive")
-        previous = (f"out_{side}", f"l{side}0n")
-        for stage in range(1, 5):
-            lines.append(f"xl{side}{stage} {previous[0]} {previous[1]} l{side}{stage}p l{side}{stage}n vdd vss fdl_stage")
-            previous = (f"l{side}{stage}p", f"l{side}{stage}n")
+        lines += [f"xl{side}1 out_{side} l{side}n vdd vss fdl_invfall",
+                  f"xl{side}2 l{side}n l{side}p vdd vss fdl_invrise",
+                  f"xl{side}3 l{side}n l{side}p l{side}1p l{side}1n vdd vss fdl_stage",
+                  f"xl{side}4 l{side}1n l{side}1p l{side}2p l{side}2n vdd vss fdl_stage"]
 
     lines += ["",
               ".subckt bench_drive in out vdd vss",
               "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
               "xn out in vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               ".ends bench_drive",
-              "",
-              "* gate load of about 1.5 fF standing in for one arbiter or gate input",
-              ".subckt bench_gate in vdd vss",
-              "xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-              "xn open in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-              ".ends bench_gate",
               "",
               ".subckt bench_tg a b vdd vss",
               "xn a vdd b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",

@@ -135,3 +135,10 @@ def test_transfer_runs_follow_each_missing_stop_with_a_good_one(monkeypatch):
         for k, period in enumerate(run[:-1]):
             if period.kind in ("none", "before"):
                 assert run[k + 1].kind == "dco"
+
+
+def test_coarse_step_spans_twelve_taps():
+    from tdc import transfer
+    assert transfer.coarse_step(-113.0, 643.0) == pytest.approx(63.0)
+    with pytest.raises(ValueError):
+        transfer.coarse_step(643.0, -113.0)

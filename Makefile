@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all build test convert transfer signoff neartap clean
+.PHONY: all build test convert transfer signoff neartap crossings clean
 
 all: build
 
@@ -48,3 +48,7 @@ neartap: build
 
 clean:
 	rm -rf build
+
+# each block's shortest bench once at the crossings of supply, temperature and passives
+crossings: build
+	$(PYTHON) -m tdc.crossings

@@ -29,6 +29,15 @@ CORNERS = {
     "ff_hot":  ("ff", 1.98,  85),
 }
 
+# crossings that the specification's ranges allow, run once outside CI; hh and
+# ll are the kit's tt transistors with high and low passives
+CROSSINGS = {
+    "ss_high_cold": ("ss", 1.98, -20),
+    "ff_low_hot":   ("ff", 1.62,  85),
+    "tt_passives_high": ("hh", 1.80, 27),
+    "tt_passives_low":  ("ll", 1.80, 27),
+}
+
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf|failed)\b", re.M)
 ERROR = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*singular matrix|.*[Tt]imestep too small|.*simulation\(s\) aborted).*$", re.M)
 FAILED = re.compile(r"^\s*(?:Error: measure\s+)?(\w+)\s*(?:=\s*failed|.*: measure .*fail)", re.M)
@@ -47,7 +56,8 @@ def corner():
 
 
 def vdd():
-    return float(os.environ.get("SIGNOFF_VDD", CORNERS.get(corner(), CORNERS["tt"])[1]))
+    every = CORNERS | CROSSINGS
+    return float(os.environ.get("SIGNOFF_VDD", every.get(corner(), CORNERS["tt"])[1]))
 
 
 def run_folder(default):
@@ -58,7 +68,7 @@ def run_folder(default):
 
 def dev_header(folder, name="tt", seed=None):
     """A header like signoff's, for runs by hand."""
-    process, supply, temp = CORNERS[name]
+    process, supply, temp = CORNERS[name] if name in CORNERS else CROSSINGS[name]
     section = process + ("_mm" if seed else "")
     lines = [f".lib {KIT_LIB} {section}", f".option seed={seed or 1}", f".temp {temp}",
              f".param vdd={supply}", f".param vddd={supply}"]

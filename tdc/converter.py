@@ -22,8 +22,8 @@ EDGE = 40e-12
 DCO_PERIOD = 417e-12
 DCO_HIGH = 200e-12
 READ_DELAY = 3e-9
-GRID_STEP = 10e-12
-SLOW_GRID_STEP = 40e-12
+GRID_STEP = 20e-12
+SLOW_GRID_STEP = 80e-12
 COARSE_STEP = 100e-12
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -96,8 +96,8 @@ def _pwl(points):
 
 def active():
     """Parts of each period, after ref rises, that the grid covers: up to the
-    amplifier inputs at 10 ps, where an error counts in full, then up to the
-    end of the fine line at 40 ps, where the gain divides it. The residues
+    amplifier inputs at 20 ps, where an error counts in full, then up to the
+    end of the fine line at 80 ps, where the gain divides it. The residues
     arrive by 1.8 ns and the fine line is done by 5 ns at tt; at ss_hot
     both take 1.5 times as long."""
     slow = 1.5 if spice.corner().startswith("ss") else 1.0

@@ -133,11 +133,30 @@ def pulses(shifts, level="{vdd}"):
     return " ".join(points)
 
 
-def bench_netlist():
+def bench_netlist(chains=True, amplifier=True):
+    """The stage chains, the amplifier with its input paths and loads, or both."""
     lines = [f".include {spice.CIRCUIT / 'fdl.sp'}", "",
              "vdd  vdd  0 {vdd}", "vdda vdda 0 {vdd}", "vss  vss  0 0", "vlow low 0 0", ""]
+    if chains:
+        lines += _chains()
+    if amplifier:
+        lines += _amplifier()
+    lines += ["",
+              ".subckt bench_drive in out vdd vss",
+              "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xn out in vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              ".ends bench_drive",
+              "",
+              ".subckt bench_tg a b vdd vss",
+              "xn a vdd b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "xp a vss b vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "cw b vss 1f",
+              ".ends bench_tg"]
+    return "\n".join(lines) + "\n"
 
-    lines += ["* coarse chain, each tap loaded as in tdc_core",
+
+def _chains():
+    lines = ["* coarse chain, each tap loaded as in tdc_core",
               "vcs cs 0 pwl(0 0 200p 0 240p {vdd})",
               "xcd1 cs  cs1 vdd vss bench_drive",
               "xcd2 cs1 c0  vdd vss bench_drive"]
@@ -155,8 +174,11 @@ def bench_netlist():
     for stage in range(1, CHAIN + 1):
         lines += [f"xf{stage} f{stage - 1}n f{stage - 1}p f{stage}p f{stage}n vdd vss fdl_stage",
                   f"xfa{stage} f{stage}p low low ff{stage} vdd vss farb"]
+    return lines
 
-    lines += ["", "* amplifier inputs through the coarse tree path"]
+
+def _amplifier():
+    lines = ["", "* amplifier inputs through the coarse tree path"]
     for side in "ab":
         lines += [f"vs{side} s{side} 0 pwl(0 0)",
                   f"xd{side}1 s{side}   d{side}1 vdd vss bench_drive",
@@ -178,19 +200,7 @@ def bench_netlist():
                   f"xl{side}2 l{side}n l{side}p vdd vss fdl_invrise",
                   f"xl{side}3 l{side}n l{side}p l{side}1p l{side}1n vdd vss fdl_stage",
                   f"xl{side}4 l{side}1n l{side}1p l{side}2p l{side}2n vdd vss fdl_stage"]
-
-    lines += ["",
-              ".subckt bench_drive in out vdd vss",
-              "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "xn out in vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-              ".ends bench_drive",
-              "",
-              ".subckt bench_tg a b vdd vss",
-              "xn a vdd b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              "xp a vss b vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-              "cw b vss 1f",
-              ".ends bench_tg"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -242,11 +252,49 @@ def _measure_code():
     return lines
 
 
-def control(tail=()):
-    """Chains, search and walk; tail lines run afterwards with the chosen code set."""
+STAGE_LINES = ["tran 1p 2n",
+               "let cv = v(c2) / vsup", "let cw = v(c6) / vsup",
+               "let fv = v(f2p) / vsup", "let fw = v(f6p) / vsup",
+               "meas tran coarse trig cv val=0.5 rise=1 targ cw val=0.5 rise=1",
+               "meas tran fine trig fv val=0.5 rise=1 targ fw val=0.5 rise=1",
+               "let t_c = coarse / 4", "let t_f = fine / 4", "let target = 16 * t_f / t_c",
+               "let trim_t_c = t_c", "print trim_t_c", "let trim_t_f = t_f", "print trim_t_f",
+               "let trim_target = target", "print trim_target"]
+
+
+def chains_deck(folder):
+    """The loaded stage chains alone, printing trim_t_c, trim_t_f and trim_target."""
+    return (f"* trim stage chains\n"
+            f".include {spice.header(folder)}\n"
+            f".include {spice.netlist(folder, CELLS)}\n\n"
+            + bench_netlist(amplifier=False) + "\n"
+            + "\n".join([".control", "set num_threads=1", "save v(c2) v(c6) v(f2p) v(f6p)", "let vsup = @vdd[dc]",
+                         *STAGE_LINES, ".endc"]) + "\n.end\n")
+
+
+def stages(found):
+    """(t_c, t_f) in seconds from a chains run."""
+    t_c = spice.figure(found, "trim_t_c")
+    t_f = spice.figure(found, "trim_t_f")
+    if not (0 < t_f < t_c < 1e-9):
+        raise TrimError(f"stage delays t_c {t_c:g} s and t_f {t_f:g} s are not plausible")
+    return t_c, t_f
+
+
+def control(tail=(), delays=None):
+    """Chains (or the stage delays given), search and walk; tail lines run
+    afterwards with the chosen code set."""
     measure = _measure_code()
+    if delays is None:
+        probes, timing = "v(c2) v(c6) v(f2p) v(f6p) ", STAGE_LINES
+    else:
+        t_c, t_f = delays
+        probes = ""
+        timing = [f"let t_c = {t_c:.6e}", f"let t_f = {t_f:.6e}", "let target = 16 * t_f / t_c",
+                  "let trim_t_c = t_c", "print trim_t_c", "let trim_t_f = t_f", "print trim_t_f",
+                  "let trim_target = target", "print trim_target"]
     lines = [".control", "set num_threads=1",
-             "save v(c2) v(c6) v(f2p) v(f6p) v(in_a) v(in_b) v(out_a) v(out_b) vdda#branch",
+             f"save {probes}v(in_a) v(in_b) v(out_a) v(out_b) vdda#branch",
              "let vsup = @vdd[dc]",
              f"let g = 0 * vector({LAST + 1}) - 1",
              "let code = 0", f"let bit = {2 ** (BITS - 1)}", "let trial = 0", "let level = 0",
@@ -254,14 +302,7 @@ def control(tail=()):
              "let t_c = 0", "let t_f = 0", "let target = 0",
              "",
              "* stage delays",
-             "tran 1p 2n",
-             "let cv = v(c2) / vsup", "let cw = v(c6) / vsup",
-             "let fv = v(f2p) / vsup", "let fw = v(f6p) / vsup",
-             "meas tran coarse trig cv val=0.5 rise=1 targ cw val=0.5 rise=1",
-             "meas tran fine trig fv val=0.5 rise=1 targ fw val=0.5 rise=1",
-             "let t_c = coarse / 4", "let t_f = fine / 4", "let target = 16 * t_f / t_c",
-             "let trim_t_c = t_c", "print trim_t_c", "let trim_t_f = t_f", "print trim_t_f",
-             "let trim_target = target", "print trim_target",
+             *timing,
              "destroy all",
              ""]
     lines += _pwl_vector("pair_a", ["0", "0"])
@@ -294,11 +335,13 @@ def control(tail=()):
     return "\n".join(lines) + "\n"
 
 
-def deck(folder, title="ta trim search", tail=()):
+def deck(folder, title="ta trim search", tail=(), delays=None):
+    """One session: the chains and the search, or with delays (t_c, t_f) given
+    from a chains run, the amplifier alone, which runs about five times faster."""
     return (f"* {title}\n"
             f".include {spice.header(folder)}\n"
             f".include {spice.netlist(folder, CELLS)}\n\n"
-            + bench_netlist() + "\n" + control(tail) + ".end\n")
+            + bench_netlist(chains=delays is None) + "\n" + control(tail, delays) + ".end\n")
 
 
 # ------------------------------------------------------------------------------
@@ -328,9 +371,11 @@ def read(found):
 
 
 def run(folder, tail=(), name="trim"):
-    """Run the search in folder; returns (Trim, log text). tail is run in the same session."""
+    """Run the chains, then the search, in folder; returns (Trim, log text of
+    the search). tail is run in the search session."""
     Path(folder).mkdir(parents=True, exist_ok=True)
-    text = spice.run(deck(folder, tail=tail), folder, name)
+    delays = stages(spice.values(spice.run(chains_deck(folder), folder, f"{name}_chains")))
+    text = spice.run(deck(folder, tail=tail, delays=delays), folder, name)
     found = spice.values(text)
     return read(found), text
 

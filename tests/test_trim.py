@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from tdc import ta, trim
+from tdc import spice, ta, trim
 
 
 def linear(start=7.0, step=0.06):
@@ -166,3 +166,21 @@ def test_bench_fails_on_a_short_sweep():
     found["sweep_d"] = found["sweep_d"][:-1]
     with pytest.raises(Exception, match="12 outputs"):
         ta.figures(found, trim.read(found))
+
+
+def test_search_with_given_delays_drops_the_chains(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = trim.deck(tmp_path, delays=(65e-12, 33e-12))
+    assert "xc1 " not in text and "xf1 " not in text and "xta " in text
+    assert "let t_c = 6.500000e-11" in text and "let t_f = 3.300000e-11" in text
+    full = trim.deck(tmp_path)
+    assert "xc1 " in full and "meas tran coarse" in full
+
+
+def test_swapped_stage_delays_fail():
+    assert trim.stages({"trim_t_c": [65e-12], "trim_t_f": [33e-12]}) == (65e-12, 33e-12)
+    with pytest.raises(trim.TrimError):
+        trim.stages({"trim_t_c": [33e-12], "trim_t_f": [65e-12]})
+    with pytest.raises(spice.SimulationError):
+        trim.stages({"trim_t_c": [65e-12]})

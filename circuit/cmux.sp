@@ -5,13 +5,16 @@
 * ------------------------------------------------------------------------------
 * input gate, AND of tap and its stop-first output
 * ------------------------------------------------------------------------------
+* Every pfet of the tree is 0.18 long. The gates and every other level buffer
+* rest with their pfet off in power-down, where a 0.15 pfet leaks about
+* 40 nA/um at ff_hot.
 * tap input on top with nfet 0.84 and pfet 0.42, about 1.5 fF on the line node
 .subckt cmux_gate tap sf out vdd vss
-xpt nb  tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps nb  sf  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpt nb  tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xps nb  sf  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnt nb  tap mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xns mid sf  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpo out nb  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpo out nb  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xno out nb  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cmux_gate
 
@@ -20,7 +23,7 @@ xno out nb  vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58
 * ------------------------------------------------------------------------------
 .subckt cmux_tg a b en enb vdd vss
 xn a en  b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp a enb b vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp a enb b vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cmux_tg
 
 * ------------------------------------------------------------------------------
@@ -29,7 +32,7 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 * Four passive gates in series gave about 330 ps of RC delay, so every level is
 * buffered. The inverter count is even, so residue_a follows the tap's edge.
 .subckt cmux_inv in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cmux_inv
 

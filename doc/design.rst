@@ -93,4 +93,21 @@ replica line
 trim code searched once per   a die gets its corner's code, so mismatch of the
 corner, held for mismatch     amplifier gain must show in the DNL
 samples
+stop residue entered by a     the replica crosses the start side's transitions:
+rising edge through its own   an 11-stage W2 chain, the pulse NANDs and a coarse
+W2 chain, pulse NANDs and a   stage copy into tap-like loads, so the residue
+coarse stage copy             offset tracks the corners
+W1 taken after the first      the upper taps keep a low pulse long enough for
+stage of the W2 chain         their stop-first outputs to rise before the second
+                              edge
+clear from about 3 to 7 ns    its end opens the stop window, so the DCO toggles
+after ref falls               the stop path only for the last few ns before ref
+fine arbiter without filter   tap and sample stay high from the decision until
+or hold latch                 the clear, so the NAND pair holds its own result
+                              until the capture
+fine stage sized for its one  each rail flips once a conversion and back at the
+edge, 12-stage sample         clear; the fine side draws a third of its former
+replica                       current with half the devices
+pfets off in power-down are   a 0.15 um pfet leaks about 40 nA/um at ff_hot; the
+0.17 to 0.5 um long           header planned for vdda is not needed
 ============================  ==================================================

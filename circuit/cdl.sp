@@ -21,8 +21,7 @@ x10 tap9  tap10 vdd vss cdl_stage
 x11 tap10 tap11 vdd vss cdl_stage
 x12 tap11 tap12 vdd vss cdl_stage
 
-* end dummies load tap 12 like every other tap
+* end dummy loads tap 12 like every other tap
 xe1 tap12 tail1 vdd vss cdl_stage
-xe2 tail1 tail2 vdd vss cdl_stage
 
 .ends cdl

@@ -225,3 +225,162 @@ at the pins from 2.02 ps before to 2.02 ps after the tap, gave code 99,
 and code 100 at the last one. None was flagged, and the largest distance from
 the line of slope 1/LSB was 0.52 LSB against 1 LSB. Corner and mismatch runs
 of this case were not made.
+
+5. Review of the first cut
+==========================
+
+The first cut was reviewed by reading and by the waveforms of one 150 ps
+conversion at tt and ss_cold. The table holds its findings, with the three
+serious findings of section 3 that were still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - A DCO edge that meets arming leaves the arm latch hovering (section 3,
+       finding 2).
+     - serious
+     - Not fixed. Listed in signoff/pending.
+     - To come: a 2.4 GHz stop stepped by 0.1 ps across +-3 ps of the arming
+       point at tt and ss_cold, logic in the loop.
+   * - 2
+     - Buffered tree paths add about 1.8 ps of path-to-path sigma (section 3,
+       finding 3).
+     - serious
+     - Not fixed. Listed in signoff/pending.
+     - To come: the tree paths with mismatch in the mismatch run.
+   * - 3
+     - Held trim puts amplifier gain mismatch into every boundary (section 3,
+       finding 4).
+     - serious
+     - Not fixed. The held-trim gain sigma is measured.
+     - ta_mismatch bench, row ta_gain_mismatch with 8 samples (pending).
+   * - 4
+     - The arbiter row took W2 and t_c at tt from the command line, and
+       ss_cold, the worst corner, was never judged.
+     - serious
+     - The arbiter bench measures W2 and t_c of the corner in a run of its
+       own (front, loaded coarse chain). The row holds at every corner.
+     - arbiter bench, row arbiter_miss at every corner.
+   * - 5
+     - The wake-time and supply-current arithmetic had no test; a swapped
+       sign would pass.
+     - minor
+     - The arithmetic is in functions of its own.
+     - tests/test_wake_power.py: known answers, both orders, negative
+       figures, missing figures.
+   * - 6
+     - The residue offset moved 52 ps, about 9 fine codes, from tt to
+       ss_cold, which was the whole ss_cold miss of the function row.
+     - serious
+     - The stop side enters a W2 chain of its own with a rising edge, then
+       the pulse NANDs and a coarse stage copy into tap-like loads.
+     - residue bench at every corner, row residue_offset (+-4 LSB): +1.51 LSB
+       at tt, -0.14 at ss_cold, +3.03 at ff_hot.
+   * - 7
+     - The W2 chain against its replica was estimated at 7 ps sigma at tt and
+       15 to 19 ps at ss_cold, against about 6 codes of fine headroom.
+     - serious
+     - Not fixed. Measured at 7.2 ps at tt and 14.8 ps at ss_cold; see
+       section 6, findings 1 and 2.
+     - residue_pair bench, row w2_pair_mismatch with 8 samples (pending).
+       The fine-window headroom row comes with the fix.
+   * - 8
+     - alpha follows a long nfet and not the coarse step, 2.98 t_c at tt and
+       2.58 t_c at ss_cold.
+     - minor
+     - See the amplifier results in section 7.
+     - ta bench prints alpha_tc at every corner.
+   * - 9
+     - The trim and stage benches loaded their chains more lightly than the
+       converter, so the held gain could be off by about 2 %.
+     - minor
+     - Every coarse tap of the trim chain carries an arbiter, a tree gate and
+       the tap wire, and every fine stage a fine arbiter, as in tdc_core. The
+       stage bench takes t_c from the rising step alone.
+     - transfer bench prints codes_per_step at every corner.
+   * - 10
+     - stop_residue dipped 0.31 V below ground at tt and 0.37 V at ss_cold.
+     - serious
+     - The replica's long-channel outputs carry the loads of their start-side
+       twins.
+     - residue bench, row residue_dip (at least -100 mV): -75 mV at tt,
+       -89 mV at ss_cold, -56 mV at ff_hot.
+
+6. Review of the changed plan
+=============================
+
+The changes of section 5 of the design as built were reviewed by reading
+and arithmetic, given the specification, the plan and the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The W2 pair overruns the fine window at ss_cold. The top of a coarse
+       step has 0.5 t_c less the systematic offset, 24 to 38 ps, against a
+       pair sigma of 14.8 ps, so 0.5 % to 5.5 % of dies read f = 32 at the
+       top of every step, a code about 2.6 LSB wide.
+     - serious
+     - Not fixed. The fine sample is to move to the measured mean residue,
+       and the pair sigma is to be cut until the window holds 4 sigma at
+       every corner.
+     - residue_pair bench, row w2_pair_mismatch (pending); the headroom row
+       and a linearity run with the pair offset at +-3 sigma come with the
+       fix.
+   * - 2
+     - The same offset shifts the residue along the amplifier's curve. At
+       +2 sigma the boundary term is 0.25 LSB at tt and 0.44 LSB at ss_cold,
+       which takes the DNL budget past 0.9 LSB.
+     - serious
+     - Not fixed, as finding 1. A pair sigma of about 5.5 ps at tt and 4 ps
+       at ss_cold is needed.
+     - as finding 1; the dnl row on the model (pending).
+   * - 3
+     - At ss_hot the clear ends 2.5 ns before ref rises at 50 % duty. With
+       ref high for 60 % of the period the clear ends 0.6 ns after ref
+       rises, and a code unrelated to the DCO is reported valid.
+     - serious
+     - The pins table requires a ref duty cycle of 45 % to 55 %, which
+       leaves 0.9 ns at ss_hot. A clear end that scales with t_c is the
+       fix to make if a wider duty range is wanted.
+     - Not run: transfer at ss_hot with a 55 % duty ref.
+   * - 4
+     - Arming now leads a stop at ref by only 14 to 39 ps, so a stop before
+       ref is not converted and unr cannot assert; such a stop gives ovr.
+     - minor
+     - Kept and written down: a DCO edge before arming is not converted,
+       and a period with no later edge reads as a missing stop. range_ps
+       counts from 0 ps.
+     - transfer bench: the period whose stop ends before ref gives ovr.
+   * - 5
+     - The arming NAND takes ref from the pin and could toggle in
+       power-down.
+     - minor
+     - None needed. Its third input is the inverted clear, which sleep holds
+       low in power-down, so the NAND output stays high.
+     - power bench at ff_hot: front 0.003 uA in power-down with ref running.
+   * - 6
+     - The stretch LSB at tt is lost, 65.2 / 16 = 4.08 ps.
+     - minor
+     - None. The 0.17 um pfet of the coarse stage, which cuts its leakage
+       30 times, costs about 2 ps of t_c. The stretch row gates nothing.
+     - transfer bench, row lsb_typical.
+   * - 7
+     - The design as built no longer matched the changes (replica length,
+       W1, arming lead, clear timing, power-down gating of ref).
+     - minor
+     - doc/design.rst rewritten.
+     - none, a document

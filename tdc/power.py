@@ -10,12 +10,12 @@ import concurrent.futures
 import re
 import sys
 
-from tdc import converter, spice
+from tdc import converter, spice, trim
 from tdc.converter import Period
 
 LOGIC = spice.ROOT / "build/logic/tdc_logic_cells.spice"
 CORE = spice.CIRCUIT / "tdc_core.sp"
-TRIM_CODE = 32
+TRIM_CODE = 32       # power-down only; converting runs take the corner's searched code
 INTERVALS_PS = [40, 120, 200, 280, 90]    # the first and last periods settle and read out
 PD_PERIODS = 3
 GROUPS = ["front", "cdl", "arb", "cmux", "ta_core", "fdl", "farb"]
@@ -64,13 +64,13 @@ def window(first, last):
     return converter.start(first), converter.start(last + 1)
 
 
-def simulate(folder, name, periods, pd, spans, last, idle):
+def simulate(folder, name, periods, pd, spans, last, idle, code=TRIM_CODE):
     lines = [converter.tran(periods, last=last)]
     for span, (begin, end) in spans.items():
         lines += [f"meas tran ia_{span} avg i(vdda) from={begin:.6e} to={end:.6e}",
                   f"meas tran id_{span} avg i(vddd) from={begin:.6e} to={end:.6e}"]
         lines += [f"meas tran ib_{span}_{group} avg i(vblock_{group}) from={begin:.6e} to={end:.6e}" for group in GROUPS]
-    text = converter.deck(f"power: {name}, logic as kit cells", periods, TRIM_CODE, folder, LOGIC, lines,
+    text = converter.deck(f"power: {name}, logic as kit cells", periods, code, folder, LOGIC, lines,
                           pd_pwl=pd, top=top_lines(folder), idle=idle)
     return spice.values(spice.run(text, folder, name))
 
@@ -100,9 +100,12 @@ def main():
     runs = {"pd": ([Period("dco", 100.0)] * PD_PERIODS, "{vdd}", {"pd": window(1, PD_PERIODS - 2)}, PD_PERIODS - 2,
                    range(PD_PERIODS))}
     if spice.corner() == "tt":
-        # the DCO runs through every converting period, as in the loop
+        # the DCO runs through every converting period, as in the loop, and the
+        # amplifier carries the trim code of the corner, since its load is the bank
+        code = trim.run(folder / "trim")[0].code
+        print(f"trim_code = {code}")
         runs["conv"] = ([Period("run", float(t)) for t in INTERVALS_PS], None, {"conv": window(1, len(INTERVALS_PS) - 2)},
-                        len(INTERVALS_PS) - 2, ())
+                        len(INTERVALS_PS) - 2, (), code)
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         jobs = [pool.submit(simulate, folder / name, name, *settings) for name, settings in runs.items()]
         found = {}
@@ -116,5 +119,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, trim.TrimError, ValueError) as error:
         sys.exit(f"power: {error}")

@@ -5,8 +5,10 @@
 driven and loaded alike, in mismatch samples. Prints the delay difference of
 each sample and their sigma. Run by hand:
 python3 -m tdc.residue_pair [corner] [folder]
+Under signoff, which runs it once for each sample, it prints pair_diff_ps.
 """
 
+import os
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,10 +19,10 @@ from tdc import spice
 SEEDS = range(1, 9)
 
 
-def deck(header):
+def deck(header, netlist=spice.CIRCUIT / "front.sp"):
     return f"""residue pair: W2 path and its replica
 .include {header}
-.include {spice.CIRCUIT / 'front.sp'}
+.include {netlist}
 vdd vdd 0 {{vdd}}
 vin in 0 pwl(0 0 1n 0 1.04n {{vdd}} 6n {{vdd}} 6.04n 0)
 
@@ -75,7 +77,23 @@ def spread(delays):
     return statistics.mean(differences), statistics.stdev(differences)
 
 
+def one_sample():
+    """Under signoff, which gives the sample's own header: pair_diff_ps of it."""
+    folder = spice.run_folder("/tmp/tdc_residue_pair/sample")
+    try:
+        found = spice.values(spice.run(deck(spice.header(folder), spice.netlist(folder, ["front"])), folder, "pair"))
+        difference = spice.figure(found, "delay_a") - spice.figure(found, "delay_b")
+    except spice.SimulationError as failure:
+        print(f"residue pair failed: {failure}", file=sys.stderr)
+        return 1
+    print(f"pair_delay_ps = {spice.figure(found, 'delay_a'):.2f}")
+    print(f"pair_diff_ps = {difference:.3f}")
+    return 0
+
+
 def main():
+    if os.environ.get("SIGNOFF_HEADER"):
+        return one_sample()
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     folder = Path(sys.argv[2] if len(sys.argv) > 2 else f"/tmp/tdc_residue_pair/{corner}")
     try:

@@ -74,30 +74,35 @@ cw   node vss 2f
 
 .subckt ta_core in_a in_b trim0 trim1 trim2 trim3 trim4 trim5 out_a out_b vdd vss
 
-* trim complements
-xt0 trim0 tb0 vdd vss ta_core_inv
-xt1 trim1 tb1 vdd vss ta_core_inv
-xt2 trim2 tb2 vdd vss ta_core_inv
-xt3 trim3 tb3 vdd vss ta_core_inv
-xt4 trim4 tb4 vdd vss ta_core_inv
-xt5 trim5 tb5 vdd vss ta_core_inv
+* Trim complements. Static, so the pfets are long to cut their leakage at
+* ff_hot.
+xt0 trim0 tb0 vdd vss ta_core_inv lenp=0.5
+xt1 trim1 tb1 vdd vss ta_core_inv lenp=0.5
+xt2 trim2 tb2 vdd vss ta_core_inv lenp=0.5
+xt3 trim3 tb3 vdd vss ta_core_inv lenp=0.5
+xt4 trim4 tb4 vdd vss ta_core_inv lenp=0.5
+xt5 trim5 tb5 vdd vss ta_core_inv lenp=0.5
 
 * Input inverters. One small gate loads each pin because the tree delivers
 * edges of about 400 ps, and on such an edge every mV of threshold costs 0.3 ps.
 xia in_a ia_n vdd vss ta_core_inv wn=0.84 wp=1.68
 xib in_b ib_n vdd vss ta_core_inv wn=0.84 wp=1.68
 
-* offset paths, the slow one adds an inverter and the slow stage
+* Offset paths, the slow one adds an inverter and the slow stage. The first
+* inverter keeps a 0.15 pfet because 0.18 moved alpha up 6 %, and it leaks
+* only about 70 nA at ff_hot.
 xra ia_n ra     vdd vss ta_core_inv wn=0.84 wp=1.68
 xrb ib_n rb     vdd vss ta_core_inv wn=0.84 wp=1.68
 xsa ra   slow_a vdd vss ta_core_slow
 xsb rb   slow_b vdd vss ta_core_slow
 
-* set drivers, equal on both paths so every set input sees the same edge
-xd1a ia_n   set1a vdd vss ta_core_inv wn=2.0 wp=4.0
-xd1b slow_b set1b vdd vss ta_core_inv wn=2.0 wp=4.0
-xd2a slow_a set2a vdd vss ta_core_inv wn=2.0 wp=4.0
-xd2b ib_n   set2b vdd vss ta_core_inv wn=2.0 wp=4.0
+* Set drivers, equal on both paths so every set input sees the same edge. The
+* pfets are 0.18 long because they are off in power-down (40 times less
+* leakage at ff_hot than 0.15), and 4.8 wide to keep the drive of 4.0/0.15.
+xd1a ia_n   set1a vdd vss ta_core_inv wn=2.0 wp=4.8 lenp=0.18
+xd1b slow_b set1b vdd vss ta_core_inv wn=2.0 wp=4.8 lenp=0.18
+xd2a slow_a set2a vdd vss ta_core_inv wn=2.0 wp=4.8 lenp=0.18
+xd2b ib_n   set2b vdd vss ta_core_inv wn=2.0 wp=4.8 lenp=0.18
 
 * latch 1, q1a falls first while x > -alpha
 xl1a set1a q1b q1a vdd vss ta_core_nand
@@ -115,13 +120,13 @@ xc2b q2b trim0 trim1 trim2 trim3 trim4 trim5 tb0 tb1 tb2 tb3 tb4 tb5 vdd vss ta_
 * Output gates. The first stage has a low threshold, so the loser's dip never
 * reaches an output, and long devices, because the latch node falls slowly and
 * every mV of threshold there moves the output by about 3 ps. Losers drive
-* dummies.
+* dummies. The last stage's pfet is off in power-down, so 0.18 long.
 xo1a q1a o1a   vdd vss ta_core_inv wn=1.5 wp=0.75 lenn=0.5 lenp=0.5
 xo2a o1a o2a   vdd vss ta_core_inv wn=0.84 wp=1.68
-xo3a o2a out_a vdd vss ta_core_inv wn=2.0 wp=4.0
+xo3a o2a out_a vdd vss ta_core_inv wn=2.0 wp=4.8 lenp=0.18
 xo1b q2b o1b   vdd vss ta_core_inv wn=1.5 wp=0.75 lenn=0.5 lenp=0.5
 xo2b o1b o2b   vdd vss ta_core_inv wn=0.84 wp=1.68
-xo3b o2b out_b vdd vss ta_core_inv wn=2.0 wp=4.0
+xo3b o2b out_b vdd vss ta_core_inv wn=2.0 wp=4.8 lenp=0.18
 xe1a q1b e1a   vdd vss ta_core_inv wn=1.5 wp=0.75 lenn=0.5 lenp=0.5
 xe2a e1a e2a   vdd vss ta_core_inv wn=0.84 wp=1.68
 xe1b q2a e1b   vdd vss ta_core_inv wn=1.5 wp=0.75 lenn=0.5 lenp=0.5

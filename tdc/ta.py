@@ -13,6 +13,9 @@ from tdc import gain, spice, trim
 
 POINTS = range(-6, 7)       # x in tenths of t_c
 FREQUENCY = 32e6            # one conversion a reference period
+# The sweep runs on a finer step than the search, because at 5 ps the input
+# edges moved by up to 0.15 ps, which put 2 % on an incremental gain at tt.
+STEP = "2p"
 
 
 def sweep_tail():
@@ -22,7 +25,7 @@ def sweep_tail():
     lines += trim._pwl_vector("sweep_b", [f"{step / 10} * t_c" for step in POINTS])
     stop = trim.START + len(POINTS) * trim.PERIOD
     lines += ["alter @vsa[pwl] = sweep_a", "alter @vsb[pwl] = sweep_b",
-              f"tran {trim.STEP} {stop:.6e}"]
+              f"tran {STEP} {stop:.6e}"]
     lines += trim._edges(len(POINTS))
     for index in range(1, len(POINTS) + 1):
         lines += [f"let sweep_x = x{index}", "print sweep_x", f"let sweep_d = d{index}", "print sweep_d"]
@@ -54,6 +57,7 @@ def figures(found, result):
         "t_c_ps": result.t_c * 1e12,
         "t_f_ps": result.t_f * 1e12,
         "alpha_ps": sweep["alpha"],
+        "alpha_tc": sweep["alpha"] / (result.t_c * 1e12),
         "tau_ps": sweep["tau"],
         "offset_ps": sweep["offset"],
         "idd_ua": charge * FREQUENCY * 1e6,

@@ -13,55 +13,68 @@ The macro converts the interval from a rising edge of ref (32 MHz) to the
 first rising edge of stop (the DCO, 2.4 GHz) that follows it into an 8-bit
 code. It is built as described in the architecture plan, with the changes
 listed in section 5. Timing figures below are from schematic simulations at
-tt (1.8 V, 27 C).
+tt (1.8 V, 27 C), made by the benches named beside them.
 
 .. code-block:: text
 
-   ref  --> first gate (pd) --> r --+--> arm latch -----------------+
-                                    +--> start buffer, W1/W2 pulse --> coarse line (front dummy,
-                                                                      taps 0..11, end tap 12)
-   stop --> first gate (pd, window) --> 5 stages --> stop latch --> stop_level --> 13 arbiters
+   ref  --> first gate (pd) --> r --> start buffer, W1/W2 pulse --> coarse line (front dummy,
+                                                                    taps 0..11, end tap 12)
+   ref  --> arm latch (held by clear)
+   stop --> first gate (pd, window) --> 4 stages --> stop latch --> stop_level --> 13 arbiters
                                                         |                    c[12:0], sf[11:0]
-                                                        +--> W2 replica --> stop_residue
+                                                        +--> W2 replica (own chain, pulse NANDs,
+                                                             coarse stage copy) --> stop_residue
    taps, sf, c --> cmux (input gates, 4-level buffered tree, dummy path) --> residue_a, residue_b
-   residue_a, residue_b --> ta_core (gain about 9, trim[5:0]) --> amp_a, amp_b
-   amp_a --> fine line (32 taps) ; amp_b --> 14-stage replica --> sample --> 32 fine arbiters f[31:0]
+   residue_a, residue_b --> ta_core (gain about 8, trim[5:0]) --> amp_a, amp_b
+   amp_a --> fine line (32 taps) ; amp_b --> 12-stage replica --> sample --> 32 fine arbiters f[31:0]
    logic: capture c, f on the falling edge of ref; dout = 16 j + popcount(f) - 8 on the next rise
 
 2. Conversion
 =============
 
-1. The rising edge of ref passes the first gate (a NAND with pd) and sets
-   the arm latch once the gated stop is low. The start line rises about
-   280 ps after ref at tap 0, falls at W1 (about 0.48 ns) and rises again
-   at W2 (about 1.08 ns).
-2. The stop pin passes a first gate that is open only from the end of the
-   clear until the stop latch is set. Five minimum stages then delay it, so
-   that the arm latch is set before a stop at ref arrives. The stop latch
-   takes the first rising stop edge after arming and ignores the rest.
-   Arming falls about 45 ps before ref, so a free-running DCO edge in
-   [-45 ps, 372 ps) is the one converted.
-3. A stop at ref meets the coarse line about 1.9 coarse steps past tap 0
-   (t_unr -113 ps). The end tap 12 is 12 coarse steps further (t_ovr
-   640 ps), so intervals from 0 to 640 ps convert at tt. With t_c of 44.4 ps
-   at ff_cold the same span is about 450 ps.
+1. The rising edge of ref passes the first gate (a NAND with pd) and starts
+   the start pulse. The pulse falls at W1, one stage into an 11-stage W2
+   chain, and rises again at W2 (1141 ps, residue bench). The arm latch takes
+   ref straight from its pin and is set once the gated stop is low.
+2. The stop pin passes a first gate that is open from the end of the clear
+   until the stop latch is set. Four stages then delay it, so that the arm
+   latch is set 22 ps before a stop at ref arrives (14 ps at ff_cold, 39 ps at
+   ss_hot). The stop latch takes the first rising stop edge after arming and
+   ignores the rest, so a free-running DCO edge in [-22 ps, 395 ps) is the
+   one converted.
+3. A stop at ref meets the coarse line about 0.55 coarse steps past tap 0
+   (t_unr -36 ps, transfer bench). The end tap 12 is 12 coarse steps further
+   (t_ovr 748 ps), so intervals from 0 to 748 ps convert at tt.
 4. The arbiters hold c[i] for every tap ahead of the stop. Only the
-   second rising edge of the last tap ahead of the stop passes the tree,
-   and the stop, delayed by a copy of the W2 chain, passes the dummy path.
-   The amplifier input is x = r - t_c / 2 plus a path offset of about 7 ps.
-5. The amplifier (alpha 179 ps, tau 797 ps, gain 8.98 at trim code 27)
-   resolves 2.8 to 3.6 ns after its inputs. Its outputs start the fine line
-   and, through a 14-stage replica, the sample edge.
-6. On the falling edge of ref the logic captures c and f. About 1 ns later
-   the front starts a clear of about 3 ns, which resets the arbiters, the
-   stop and arm latches, and through the falling line every residue.
+   second rising edge of the last tap ahead of the stop passes the tree.
+   The stop enters a W2 chain of its own, the pulse NANDs and a coarse stage
+   copy, and its W2 edge passes the dummy path. The amplifier input is
+   x = r - t_c / 2 plus a residue offset of 1.5 LSB at tt (residue bench).
+5. The amplifier resolves within about 3.6 ns of its inputs. Its outputs
+   start the fine line and, through a 12-stage replica, the sample edge.
+   The fine arbiters hold their decisions while the taps and the sample stay
+   high.
+6. On the falling edge of ref the logic captures c and f. From about 3 ns to
+   7 ns after that edge the front drives the clear, which resets the coarse
+   arbiters, the stop and arm latches, and through the falling line every
+   residue, the amplifier and the fine line. The end of the clear opens the
+   stop window.
 7. On the next rising edge dout, ovr, unr and valid are registered.
 
 3. Pins
 =======
 
-The pins are those of the architecture plan. The behaviour of stop differs,
-as section 5 says.
+The pins are those of the architecture plan, with the conditions below.
+
+=========  =============================================================
+pin        condition
+=========  =============================================================
+ref        duty cycle 45 % to 55 %. At ss_hot the clear ends 2.5 ns
+           before ref rises at 50 % duty, and 0.9 ns before it at 55 %.
+stop       a DCO edge earlier than 22 ps before ref (the arming point) is
+           not converted; with no later edge in the period the code reads
+           as a missing stop (ovr, 255)
+=========  =============================================================
 
 4. Power-down and reset
 =======================
@@ -69,9 +82,11 @@ as section 5 says.
 pd blocks ref and stop at their first gates and sets the logic's
 synchroniser at once. rst_n low sets the same synchroniser. While it is set,
 sleep holds the analog clear, so every latch is cleared before the first
-conversion. The synchroniser is released by the first falling edge of ref
-with pd low and rst_n high, and the clear pulse of that edge follows. No
-header is fitted on vdda.
+conversion, and the arm latch, whose ref input comes from the pin, stays
+reset. The synchroniser is released by the first falling edge of ref with pd
+low and rst_n high, and the clear pulse of that edge follows. No header is
+fitted on vdda. Every pfet that is off in power-down is 0.17 um long or
+longer, because a 0.15 um pfet leaks about 40 nA/um at ff_hot.
 
 5. Changes against the plan
 ===========================
@@ -111,3 +126,56 @@ replica                       current with half the devices
 pfets off in power-down are   a 0.15 um pfet leaks about 40 nA/um at ff_hot; the
 0.17 to 0.5 um long           header planned for vdda is not needed
 ============================  ==================================================
+
+6. Budgets
+==========
+
+The supply current at tt and 32 MHz, converting every period with a
+free-running DCO on stop, is allotted as the next table shows. The allotment
+holds 340 uA, which leaves 15 % of the 400 uA limit for mismatch and layout.
+The measured figures come from the power bench at tt (schematic, logic as kit
+cells, trim code 22) of the final CI run.
+
+=================  ==========  ========
+block              allotment   measured
+=================  ==========  ========
+front              45          58.1
+coarse line        60          58.7
+coarse arbiters    36          35.8
+tree               20          41.1
+amplifier          65          75.6
+fine line          40          64.3
+fine arbiters      25          18.3
+logic              49          47.7
+total              340         399.6
+=================  ==========  ========
+
+The front draws most of its current in the stop path, which the DCO toggles
+from the end of the clear until the stop is captured. The tree's buffered
+levels toggle on every path whose tap leads the stop. The fine line's 35
+stages and 12 replica stages hold about 44 uA at the present fine step.
+
+The power-down current is allotted 2 uA to the analog core and 1.5 uA to the
+logic at ff_hot. The power bench measured 0.55 uA and 1.18 uA there.
+
+The DNL budget is set by the coarse boundaries, where the terms below add.
+The row itself is judged on the real-number model, which is not built yet;
+the figures here are the block benches' sigmas at tt (8 samples) and the
+arithmetic that joins them, with an LSB of 4.1 ps and a gain of 8.2.
+
+======================================  ==================  ==============
+term                                    sigma               at a boundary
+======================================  ==================  ==============
+coarse stage delay (mismatch bench)     0.6 ps              0.15 LSB
+tree path against the dummy path        1.8 ps, estimated   0.44 LSB
+fine arbiter offset, both ends          1.9 ps / 8.2 x 1.4  0.08 LSB
+amplifier gain with the trim held       2.79 % of 16 codes  0.45 LSB
+======================================  ==================  ==============
+
+The root sum is (0.15^2 + 0.44^2 + 0.08^2 + 0.45^2)^0.5 = 0.65 LSB, so the
+worst of 12 boundaries, near 2.8 sigma, is about 1.8 LSB, with trim
+resolution (0.07 LSB) and amplifier curvature (0.03 LSB) on top. The limit
+is 0.9 LSB. The tree paths and the held-trim gain must each come down about
+three times before the dnl row can hold, and the W2 pair (7.2 ps sigma at
+tt, a shift of the fine window per die) adds a curvature term of 0.11 LSB at
+one sigma.

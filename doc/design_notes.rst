@@ -155,19 +155,159 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    pin when the latch nodes move. Fix: the benches drive each trim pin through
    1 kOhm, as a register would.
 
-7. Open
-=======
+7. Corners, current and power-down
+==================================
 
-1. At ss_cold the fine code sits about 10 codes above its place at tt (fine
-   codes 25 to 32 against 11 to 24), so near the top of a coarse step it
-   saturates at 32 and the transfer bends: 3.95 LSB from the line against
-   3 LSB. The other corners stay within 1.6 LSB. The cause is not found yet.
-   The candidates are the stop-residue replica against the start path, and the
-   sample replica of the fine line, which track temperature differently from
-   the coarse line. The row stands in signoff/pending.
+1. The coarse line alone leaked 2.35 uA at ff_hot. With the line resting low,
+   the second inverter's 4.0/0.15 pfet of each of the 15 stages is off with
+   the full supply across it. A pfet_01v8_hvt in its place leaked 2.3 nA but
+   made t_c 70 to 74 ps at ff_cold and ff_hot, slower than the 66.5 ps at tt,
+   because the kit's hvt pfet at ff runs slower than at tt. The fine line
+   would not track that. A 4.0/0.18 pfet made t_c 18 % slower. Fix: the
+   second pfet is 5.0/0.17, which leaks 79 nA for the whole line at ff_hot
+   and keeps t_c at 65.2 ps at tt.
 
-2. The power-down run at ss_cold stops on singular-matrix warnings of its
-   operating point, at body and drain nodes of devices that are all off at
-   -20 C. ngspice goes on, but the bench takes any singular matrix as a
-   failed run, so the row has no value there. The row stands in
+2. With the first pfet cut to 2.0 um, to take gate load off the stage before,
+   t_c fell to 60.8 ps but the falling edge took 90 ps a stage. At tt the
+   converter gave fine codes 1 and 0 for intervals of 300 and 420 ps. The low
+   pulse of each tap shrank by 29 ps a stage, so the stop-first outputs of the
+   upper taps rose after their second edge and residue_a left late. Fix: the
+   first pfet is 4.0 um again, which makes the fall 66.1 ps against a rise of
+   65.2 ps.
+
+3. The 13 arbiters and their tree gates leaked 4.4 uA at ff_hot. Fix: every
+   arbiter pfet outside the NAND pair is 0.18 long, and those that pull the
+   resolved edges up are 30 % wider, which brings the line and the arbiters
+   to 126 nA. The tree gates' 2.0/0.15 output pfets made the other 1.24 uA,
+   and every pfet of the tree is now 0.18 long. At ss_cold the longer pfets alone had raised the arbiter miss
+   rate from 4.3e-13 to 9.2e-10, with the outputs 65 ps later.
+
+4. Tap 12 drives no tree gate, so the last coarse stage ran 2.1 ps fast,
+   0.54 LSB at the top boundary. Fix: a tree gate of the same kind loads
+   tap 12 in tdc_core.
+
+5. The trim search took 225 s at tt once its chains were loaded as in the
+   converter, because the idle chains were simulated through every trial.
+   Fix: the chains run in an ngspice session of their own, and the search
+   takes their t_c and t_f. The search now takes 48 s.
+
+6. The whole-converter decks held a 10 ps grid up to the amplifier inputs
+   and 40 ps to the end of the fine line. A 20 ps and 80 ps grid gave the
+   same codes at 0, 150, 300 and 420 ps at tt, with the pin intervals within
+   0.3 ps, in 27 % less CPU time. The decks use 20 and 80 ps.
+
+7. The mismatch bench's stop driver ended on a single inverter, so the stop
+   fell while the tap rose and the balance search failed. The driver is now
+   two inverters.
+
+8. At ss_cold the arbiter bench put the balance point beyond its +-20 ps
+   search, so a point 1 ps from the found balance resolved to the wrong side.
+   The search spans +-60 ps, fails when the balance lies at its edge, and
+   each run is 4 ns long so that a slow output has resolved.
+
+9. The power-down run at ss_cold had stopped on singular-matrix warnings of
+   its operating point, at nodes of devices that are all off at -20 C. Once
+   the power-down periods ran without the fine grid and the pfets were
+   lengthened, the run ended without a warning (0.81 uA). Which change cured
+   it was not isolated.
+
+8. Stop residue and front
+=========================
+
+1. The stop residue moved 9 fine codes between tt and ss_cold. The start side
+   crossed its W2 chain with a rising input into the pulse NANDs, the stop side
+   with a falling input into almost no load. Fix: the stop side enters a W2
+   chain of its own with a rising edge, then the pulse NANDs and a coarse
+   stage copy into tap-like loads. The residue bench puts the offset within
+   2 LSB of its tt value at every corner.
+
+2. A long first stop gate (L 1.0, then 0.35) could not swing within the DCO's
+   217 ps low phase at ss_cold, so the stop was never captured. The gate is
+   0.15 long again.
+
+3. With a 0.84 um arming stack the arm latch never set within a DCO low phase
+   at ss_hot. The stack is 1.26 um, with a 2.0 um pfet in the latch.
+
+4. A faster W2 chain shortened the low phase between W1 and W2. Tap 5's
+   stop-first output then rose after its second edge, and the residue came
+   about 15 ns late. At ss_cold a short low phase also moved the offset by
+   -7 to -14 LSB from tap to tap. Fix: W1 is taken after the first stage of an
+   11-stage chain.
+
+5. Taking the capture from s_n through a NOR3 added 90 ps and moved a stop at
+   ref to about 3 coarse steps past tap 0. The change was taken back.
+
+6. The residue bench first placed its DCO stops by the latency of a single
+   pulse, 12 ps early. It now calibrates on a running DCO.
+
+7. With the W2 pair built, the residue offset was +4.8 LSB at tt. The second
+   entry inverter of the start side is 0.2 long, which puts it at +1.5 LSB.
+
+9. Fine side
+============
+
+1. The symmetric fine stage scaled down to 0.84/1.68 made t_f 59 ps, because
+   the fixed 1 fF wire and the tap loads dominate its nodes, and the trim
+   target rose to 15, beyond the bank. Fix: each rail's inverter is sized for
+   the one edge that it makes in a conversion.
+
+2. Keeping only the cross-coupled devices that help each edge left the rails
+   one inverter apart, and the steps alternated between 16 and 40 ps. All four
+   devices are kept.
+
+3. The fine mismatch deck lost its search results, because `let` after a
+   `tran` writes into the transient plot and `destroy all` removed it. The
+   vectors are now made before the first `tran`.
+
+10. Time amplifier
+==================
+
+1. The set drivers and output inverters of ta_core leaked 1.19 uA at ff_hot.
+   Their pfets are 4.8/0.18 and the trim-complement pfets 0.5 long, which
+   brings ta_core to 0.17 uA. The longer set drivers cut the gain at a given
+   code by about 6 %, and putting the slow-path pfets at 0.18 raised alpha by
+   6 %, so those stay at 0.15.
+
+2. A slow path made of coarse-stage copies made alpha follow t_c (4.11 t_c
+   at tt, 4.10 at ss_cold), but the gain at a fixed code then spread 1.4 to
+   1.7 times over the corners, more than the bank covers with steps below
+   1 %. The latch's tau does not track t_c: a long nfet latch gains gm at
+   cold, a pfet latch loses it. No latch that tracks was found, so the slow
+   stage that discharges a MIM through a long nfet stays. alpha is 2.25 t_c
+   at ss_cold against 2.68 at tt, and ta_gain at ss_cold is 4.56 %.
+
+3. A short-channel slow nfet made alpha track (3.87 and 3.83 t_c at tt and
+   ss_cold) but its offset time spread about 10 % over three seeds. It was
+   not taken.
+
+4. With a 5 ps step the sweep's input edges moved by up to 0.15 ps, which put
+   up to 2 % on single incremental gains. The sweep runs on a 2 ps step.
+
+5. Seed-by-seed figures of the amplifier mismatch bench moved when its deck
+   changed, because the chain devices took mismatch draws ahead of ta_core.
+   The sample deck holds no chains, and seeds are compared within one deck
+   form only.
+
+11. Open
+========
+
+1. The amplifier gain with the trim code held has a sigma of 2.79 % over
+   seeds 1 to 8 at tt (ta_mismatch bench, code 22), and an input offset
+   sigma of 12.0 ps, against 0.6 %. The dominant mismatch term is not found.
+   The row ta_gain_mismatch stands in signoff/pending.
+
+2. The W2 chain against its stop replica has a sigma of 7.2 ps at tt and
+   14.8 ps at ss_cold, against 3 ps. For a given W2 the product of the delay
+   variance and the chain's energy is about fixed, so 3 ps needs several
+   times the chain current. The row w2_pair_mismatch stands in
    signoff/pending.
+
+3. The function row misses at ss_cold. The first cut gave 3.95 LSB there,
+   because the residue offset moved 9 fine codes from tt. With the stop
+   replica rebuilt (section 8, item 1) the offset holds within 2 LSB and the
+   row gave 3.25 LSB. The worst sample is the one 30 ps below the end tap
+   (1016.5 ps, code 189), which is judged against the line fitted through
+   the samples below 420 ps and lies 3.2 codes below it; the samples up to
+   420 ps scatter up to 1.7 codes about a line through all of them, and the
+   converter makes 16.38 codes a coarse step at ss_cold against 15.96 at tt.
+   Two attempts are recorded; the cause of the scatter is not found.

@@ -295,8 +295,13 @@ serious findings of section 3 that were still open.
      - alpha follows a long nfet and not the coarse step, 2.98 t_c at tt and
        2.58 t_c at ss_cold.
      - minor
-     - See the amplifier results in section 7.
-     - ta bench prints alpha_tc at every corner.
+     - Not fixed. A slow path of coarse-stage copies tracked t_c, but the
+       latch's tau did not, and the gain at a fixed code then spread beyond
+       the bank (design notes, section 10). alpha is 2.68 t_c at tt, 2.43 at
+       ss_cold and 3.25 at ff_hot, and ta_gain is at most 3.94 % on the
+       schematic, so 1.06 % is left for the extraction.
+     - ta bench prints alpha_tc at every corner; ta_gain on the extracted
+       core is pending.
    * - 9
      - The trim and stage benches loaded their chains more lightly than the
        converter, so the held gain could be off by about 2 %.

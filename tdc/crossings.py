@@ -6,6 +6,7 @@ transistors at high supply and cold, fast at low supply and hot, and tt
 transistors with high and low passives). Too long for CI: `make crossings`.
 Prints one line a bench and crossing, with the figures that it printed."""
 
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -46,29 +47,32 @@ def run_command(crossing, command, cells, folder):
     return done.stdout
 
 
+def one(base, crossing):
+    """Every bench at one crossing, in turn; returns the printed lines and the failures."""
+    lines, failed = [], 0
+    jobs = [(name, lambda folder, name=name, deck=deck, cells=cells: run_deck(crossing, name, deck, cells, folder))
+            for name, (deck, cells) in DECKS.items()]
+    jobs += [(name, lambda folder, command=command, cells=cells: run_command(crossing, command, cells, folder))
+             for name, (command, cells) in COMMANDS.items()]
+    for name, job in jobs:
+        folder = base / crossing / name
+        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            found = spice.values(job(folder))
+            lines.append(f"{crossing} {name} " + " ".join(f"{key}={found[key][-1]:.4g}" for key in SHOWN if key in found))
+        except spice.SimulationError as error:
+            failed += 1
+            lines.append(f"{crossing} {name} FAILED {error}")
+    return lines, failed
+
+
 def main():
     base = spice.run_folder("build/crossings")
-    failed = 0
-    for crossing in spice.CROSSINGS:
-        for name, (deck, cells) in DECKS.items():
-            folder = base / crossing / name
-            folder.mkdir(parents=True, exist_ok=True)
-            try:
-                found = spice.values(run_deck(crossing, name, deck, cells, folder))
-                print(crossing, name, " ".join(f"{key}={found[key][-1]:.4g}" for key in SHOWN if key in found), flush=True)
-            except spice.SimulationError as error:
-                failed += 1
-                print(crossing, name, f"FAILED {error}", flush=True)
-        for name, (command, cells) in COMMANDS.items():
-            folder = base / crossing / name
-            folder.mkdir(parents=True, exist_ok=True)
-            try:
-                found = spice.values(run_command(crossing, command, cells, folder))
-                print(crossing, name, " ".join(f"{key}={found[key][-1]:.4g}" for key in SHOWN if key in found), flush=True)
-            except spice.SimulationError as error:
-                failed += 1
-                print(crossing, name, f"FAILED {error}", flush=True)
-    return 1 if failed else 0
+    with concurrent.futures.ThreadPoolExecutor(len(spice.CROSSINGS)) as pool:
+        results = list(pool.map(lambda crossing: one(base, crossing), spice.CROSSINGS))
+    for lines, _ in results:
+        print("\n".join(lines))
+    return 1 if any(failed for _, failed in results) else 0
 
 
 if __name__ == "__main__":

@@ -18,14 +18,14 @@ FREQUENCY = 32e6            # one conversion a reference period
 STEP = "2p"
 
 
-def sweep_tail():
+def sweep_tail(step=STEP):
     """Nutmeg lines that sweep x with the chosen code and print every point."""
     lines = ["", "* sweep of x with the chosen code"]
     lines += trim._pwl_vector("sweep_a", ["0"] * len(POINTS))
     lines += trim._pwl_vector("sweep_b", [f"{step / 10} * t_c" for step in POINTS])
     stop = trim.START + len(POINTS) * trim.PERIOD
     lines += ["alter @vsa[pwl] = sweep_a", "alter @vsb[pwl] = sweep_b",
-              f"tran {STEP} {stop:.6e}"]
+              f"tran {step} {stop:.6e}"]
     lines += trim._edges(len(POINTS))
     for index in range(1, len(POINTS) + 1):
         lines += [f"let sweep_x = x{index}", "print sweep_x", f"let sweep_d = d{index}", "print sweep_d"]

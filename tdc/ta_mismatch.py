@@ -19,6 +19,10 @@ from pathlib import Path
 from tdc import gain, spice, ta, trim
 
 NOMINAL = ".param MC_MM_SWITCH=0"
+# The gain of a sample is the slope of the best line through all 13 points, so
+# the 5 ps step's 0.15 ps of edge jitter, which moves single incremental gains
+# by up to 2 %, averages out; it halves the bench's time.
+STEP = trim.STEP
 
 
 class MismatchError(ValueError):
@@ -101,7 +105,7 @@ def nominal_delays(folder, header=None):
 def nominal_deck(folder, header=None, delays=None):
     """The trim search and the sweep on nominal devices, with the stage delays
     of a nominal chains run when given."""
-    text = trim.deck(folder, title="ta mismatch, nominal devices", tail=ta.sweep_tail(), delays=delays)
+    text = trim.deck(folder, title="ta mismatch, nominal devices", tail=ta.sweep_tail(STEP), delays=delays)
     return nominal(text, folder, header)
 
 
@@ -113,7 +117,7 @@ def sample_deck(folder, code, t_c, header=None):
                "save v(in_a) v(in_b) v(out_a) v(out_b) vdda#branch",
                "let vsup = @vdd[dc]", "let level = 0",
                f"let t_c = {t_c:.6e}", f"let code = {code}",
-               *trim._set_code("code"), *ta.sweep_tail(), ".endc"]
+               *trim._set_code("code"), *ta.sweep_tail(STEP), ".endc"]
     return (f"* ta mismatch, sample with code {code} held\n"
             f".include {header or spice.header(folder)}\n"
             f".include {spice.netlist(folder, trim.CELLS)}\n\n"

@@ -29,6 +29,16 @@ COARSE_STEP = 100e-12
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 UPPER_LEVELS = ["cdl", "fdl", "tdc_core", "tdc_top"]
 
+# balanced driver of the ref and stop pins, on a supply of the bench's own
+BENCH_DRIVE = [
+    ".subckt bench_drive a y vdd",
+    "xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38",
+    "xn1 m a 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    "xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=14.98 ps=14.98",
+    "xn2 y m 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+    ".ends bench_drive",
+]
+
 
 @dataclasses.dataclass
 class Period:
@@ -167,12 +177,7 @@ def deck(title, periods, code, folder, logic, control, extra=(), rst_pwl=None, p
         "xbstop stop_src stop vbench bench_drive",
         "xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2",
         "xbpd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2",
-        ".subckt bench_drive a y vdd",
-        "xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38",
-        "xn1 m a 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=14.98 ps=14.98",
-        "xn2 y m 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-        ".ends bench_drive",
+        *BENCH_DRIVE,
         *trim_sources(code), "",
         *(top or [f"xtop vdda vddd 0 ref stop pd rst_n {trim} {dout} valid ovr unr tdc_top"]),
         *[f"cload_{name} {name} 0 5f" for name in dout.split() + ["valid", "ovr", "unr"]],

@@ -35,7 +35,9 @@ def environment(crossing, folder, cells):
 
 def run_deck(crossing, name, deck, cells, folder):
     text = (ROOT / deck).read_text().split("\n")
-    body = [line for line in text[1:] if not line.lower().startswith(".include")]
+    # the leaf cells come from the netlist, as signoff gives them; upper levels stay
+    body = [line.replace("../", f"{ROOT}/") for line in text[1:]
+            if not (line.lower().startswith(".include") and any(line.endswith(f"/{cell}.sp") for cell in cells))]
     lines = [text[0], f".include {spice.dev_header(folder, crossing)}", f".include {spice.dev_netlist(folder, cells)}", *body]
     return spice.run("\n".join(lines), folder, name)
 

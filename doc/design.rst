@@ -103,7 +103,7 @@ stop meets tap 0 about        intervals from 0 ps up must convert with no dead
 rst_n sets the synchroniser   latches powered up set would give a wrong first
                               code with valid high
 tree levels buffered          four passive gates took 330 ps of RC delay
-fine sample by a 14-stage     the sample edge tracks the fine step
+fine sample by a 12-stage     the sample edge tracks the fine step
 replica line
 trim code searched once per   a die gets its corner's code, so mismatch of the
 corner, held for mismatch     amplifier gain must show in the DNL

@@ -311,3 +311,36 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    420 ps scatter up to 1.7 codes about a line through all of them, and the
    converter makes 16.38 codes a coarse step at ss_cold against 15.96 at tt.
    Two attempts are recorded; the cause of the scatter is not found.
+
+12. Crossings
+=============
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, on the schematic, by `make crossings`
+(tdc/crossings.py; the stage deck was rerun after a fault of the runner that
+dropped the fine line's upper level). The passive crossings are the kit's
+hh and ll sections, tt transistors with high and low resistors and
+capacitors. The table gives the figures that the benches printed.
+
+==================  =======  ==============  ==============  ===========  ==================
+crossing            t_c, ps  trim target,    ta: code,       arbiter      residue offset,
+                             stage bench     gain error      miss rate    lowest level
+==================  =======  ==============  ==============  ===========  ==================
+ss, 1.98 V, -20 C   61.0     8.06            58, 3.73 %      1.1e-14      -0.02 LSB, -82 mV
+ff, 1.62 V, 85 C    68.8     7.86            failed          6.4e-18      3.26 LSB, -64 mV
+tt, passives high   65.3     7.94            23, 2.75 %      1.2e-15      1.56 LSB, -75 mV
+tt, passives low    65.3     7.94            23, 3.73 %      1.2e-15      1.56 LSB, -75 mV
+==================  =======  ==============  ==============  ===========  ==================
+
+With high or low passives the trim code stays at 23, because tau (latch
+MIMs) and alpha (slow-stage MIM) move together, by 764 against 660 ps and
+2.88 against 2.50 t_c, and the gain follows their ratio. The gain error
+moves with alpha, to 3.73 % with low passives.
+
+At ff, 1.62 V and 85 C the trim search ended on code 0: the gain there is
+8.24 at code 0 against a target of 8.10, so the bank does not reach down to
+it, and the converter would run 1.7 % high in gain, about 0.3 code at each
+coarse boundary. At ss, 1.98 V and -20 C the code is 58, five codes from the
+end. The case stands in signoff/pending; the bank needs about 3 % more range
+at its low end, or the amplifier's gain a smaller swing with temperature at
+low supply.

@@ -98,8 +98,8 @@ change                        reason
 ============================  ==================================================
 stop taken by edge, armed     a free-running DCO would otherwise set the stop
 by ref, window-gated          latch while ref is low, and every code would be 0
-stop meets tap 0 about        intervals from 0 ps up must convert with no dead
-1.5 t_c late                  zone at tap 0
+stop meets tap 0 about half  intervals from 0 ps up must convert with no dead
+a coarse step late            zone at tap 0
 rst_n sets the synchroniser   latches powered up set would give a wrong first
                               code with valid high
 tree levels buffered          four passive gates took 330 ps of RC delay

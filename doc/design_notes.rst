@@ -291,9 +291,10 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
 11. Open
 ========
 
-1. The amplifier gain with the trim code held has a sigma of 2.79 % over
-   seeds 1 to 8 at tt (ta_mismatch bench, code 22), and an input offset
-   sigma of 12.0 ps, against 0.6 %. The dominant mismatch term is not found.
+1. The amplifier gain with the trim code held has a sigma of 2.76 % over the
+   8 samples of the CI run at tt (ta_mismatch bench, code 22), against 0.6 %.
+   A run by hand over seeds 1 to 8 gave 2.79 % and an input offset sigma of
+   12.0 ps. The dominant mismatch term is not found.
    The row ta_gain_mismatch stands in signoff/pending.
 
 2. The W2 chain against its stop replica has a sigma of 7.2 ps at tt and

@@ -46,7 +46,7 @@ real-number model is not built, so none comes from a model.
 | coarse stage deviation, worst of 12 | 0.38 LSB, worst of 8 samples | at most 0.45 LSB | mismatch, 8 samples at tt |
 | coarse and fine arbiter offset sigma | 1.52 ps and 1.90 ps (unmet) | 1 ps and 1.3 ps | mismatch, 8 samples at tt |
 | W2 path against its replica, sigma | 7.19 ps (unmet) | 3 ps | residue_pair, 8 samples at tt |
-| amplifier gain sigma, trim held | 2.79 % (unmet) | 0.6 % | ta_mismatch, 8 samples at tt |
+| amplifier gain sigma, trim held | 2.76 % (unmet) | 0.6 % | ta_mismatch, 8 samples at tt |
 | DNL, INL, model match | not built | 0.9 LSB, 3 LSB, 1 LSB | |
 
 The supply current at tt divides among the blocks as the next table shows,
@@ -60,7 +60,30 @@ over their allotments.
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+The clean-clone CI run that made the figures above took 33.1 minutes of wall
+time on this 8-core machine, of which `signoff run -j 3` took 1934 s, with
+6690 s of user and 81 s of system CPU time (1.88 hours, against a budget of
+3 hours; a machine twice as slow would need about 3.8 hours, over the
+budget). The table gives the wall time of each bench at each corner, or of
+each mismatch sample at tt, in seconds, from its run folder's file times.
+Transfer (two runs after its trim search), wakeup and power at tt start two
+ngspice runs at once, so their CPU time is up to twice the figure.
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | time-out |
+|---|---|---|---|---|---|---|
+| transfer | 233 | 236 | 230 | 243 | 211 | 3600 |
+| wakeup | 81 | 81 | 84 | 90 | 78 | 2400 |
+| power | 832 | 103 | 98 | 110 | 96 | 2400 |
+| ta | 120 | 130 | 123 | 119 | 117 | 1200 |
+| residue | 167 | 180 | 173 | 189 | 168 | 720 |
+| arbiter | 53 | 55 | 53 | 54 | 51 | 600 |
+| stage | 10 | 10 | 10 | 9 | 9 | 1800 |
+
+| bench, 8 samples at tt | each sample | time-out |
+|---|---|---|
+| ta_mismatch | 113 to 116 | 1200 |
+| mismatch | 23 to 24 | 600 |
+| residue_pair | 1 | 300 |
 
 ## Use
 

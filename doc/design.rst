@@ -85,8 +85,11 @@ sleep holds the analog clear, so every latch is cleared before the first
 conversion, and the arm latch, whose ref input comes from the pin, stays
 reset. The synchroniser is released by the first falling edge of ref with pd
 low and rst_n high, and the clear pulse of that edge follows. No header is
-fitted on vdda. Every pfet that is off in power-down is 0.17 um long or
-longer, because a 0.15 um pfet leaks about 40 nA/um at ff_hot.
+fitted on vdda. The pfets that are off in power-down are 0.17 um long or
+longer in every block, because a 0.15 um pfet leaks about 40 nA/um at
+ff_hot; a few short ones remain where speed needs them (the amplifier's
+offset inverters), and the power bench measured 0.55 uA for the whole analog
+core at ff_hot.
 
 5. Changes against the plan
 ===========================
@@ -124,7 +127,7 @@ fine stage sized for its one  each rail flips once a conversion and back at the
 edge, 12-stage sample         clear; the fine side draws a third of its former
 replica                       current with half the devices
 pfets off in power-down are   a 0.15 um pfet leaks about 40 nA/um at ff_hot; the
-0.17 to 0.5 um long           header planned for vdda is not needed
+mostly 0.17 to 0.5 um long    header planned for vdda is not needed
 ============================  ==================================================
 
 6. Budgets

@@ -87,9 +87,9 @@ reset. The synchroniser is released by the first falling edge of ref with pd
 low and rst_n high, and the clear pulse of that edge follows. No header is
 fitted on vdda. The pfets that are off in power-down are 0.17 um long or
 longer in every block, because a 0.15 um pfet leaks about 40 nA/um at
-ff_hot; a few short ones remain where speed needs them (in the amplifier.s
-offset path and latches), and the power bench measured 0.55 uA for the whole analog
-core at ff_hot.
+ff_hot. A few short ones remain where speed needs them, in the amplifier's
+offset path and latches. The power bench measured 0.55 uA for the whole
+analog core at ff_hot.
 
 5. Changes against the plan
 ===========================

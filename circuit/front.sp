@@ -175,7 +175,8 @@ xsl   sleep sleep_n vdd vss front_inv
 xc1   k2 k3 pulse_n vdd vss front_nand2 l=0.5 lp=0.5
 xc2   pulse_n sleep_n clear_raw vdd vss front_nand2 wn=1.0 wp=1.0
 
-* clear drives 45 hold latches and about 60 fF of wire
+* clear drives the 13 coarse hold latches and about 60 fF of wire; the fine
+* arbiters leave their clear pins unused
 xcb1  clear_raw cb_a vdd vss front_inv wn=1.0 wp=2.0
 xcb2  cb_a clear vdd vss front_inv wn=3.0 wp=6.0
 

@@ -259,6 +259,14 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    `tran` writes into the transient plot and `destroy all` removed it. The
    vectors are now made before the first `tran`.
 
+4. The fine arbiter's balance search window was too narrow for the slow
+   sample edge, whose balance lies near -190 ps of source skew. The window
+   is centred on it.
+
+5. The planted coarse-stage fault stopped applying once the stage's second
+   pfet became 5.0/0.17, so signoff could not run it. The patch now slips
+   the decimal point of the new length (1.7 for 0.17).
+
 10. Time amplifier
 ==================
 

@@ -60,12 +60,13 @@ over their allotments.
 
 ## CI time
 
-The clean-clone CI run that made the figures above took 33.1 minutes of wall
-time on this 8-core machine, of which `signoff run -j 3` took 1934 s, with
-6690 s of user and 81 s of system CPU time (1.88 hours, against a budget of
-3 hours; a machine twice as slow would need about 3.8 hours, over the
-budget). The table gives the wall time of each bench at each corner, or of
-each mismatch sample at tt, in seconds, from its run folder's file times.
+The final clean-clone CI run took 32.6 minutes of wall time on this 8-core
+machine, of which `signoff run -j 3` took 1902 s, with 6541 s of user and
+82 s of system CPU time (1.84 hours, against a budget of 3 hours; a machine
+twice as slow would need about 3.7 hours, over the budget). Its figures equal
+those above. The table gives the wall time of each bench at each corner, or
+of each mismatch sample at tt, in seconds, from the run folders' file times
+of the clean-clone run before it, on the same benches.
 Transfer (two runs after its trim search), wakeup and power at tt start two
 ngspice runs at once, so their CPU time is up to twice the figure.
 

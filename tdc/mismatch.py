@@ -76,15 +76,24 @@ vdrv vdd 0 {{vdd}}
 vlow low 0 0
 vtap  tin 0 pwl(0 0 1n 0 1.04n {{vdd}})
 vstop sin 0 pwl(0 0 '1n-lead' 0 '1.04n-lead' {{vdd}})
-xdt1 tin  tmid vdd 0 cdl_stage
-xdt2 tmid tap  vdd 0 cdl_stage
-xds1 sin  smid vdd 0 cdl_stage
+xdt1 tin  tmid vdd 0 mismatch_stage
+xdt2 tmid tap  vdd 0 mismatch_stage
+xds1 sin  smid vdd 0 mismatch_stage
 xds2 smid stop vdd 0 mismatch_buffer
 {dut}
-xnext tap tnext vdd 0 cdl_stage
+xnext tap tnext vdd 0 mismatch_stage
 {load}
 
+* The drivers and the next stage are nominal, so that the figure is the
+* arbiter's own offset. The subcircuit's own MC_MM_SWITCH turns off the
+* kit's mismatch for the devices inside it.
+.subckt mismatch_stage a y vdd vss
+.param MC_MM_SWITCH=0
+xs a y vdd vss cdl_stage
+.ends mismatch_stage
+
 .subckt mismatch_buffer a y vdd vss
+.param MC_MM_SWITCH=0
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

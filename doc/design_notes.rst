@@ -115,6 +115,18 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    silently wrong and a stray file appeared. Use `gt` and `lt`.
 5. reltol 1e-5 let the -1 fs point at ss_cold resolve to the wrong side.
    The tau bench uses reltol 1e-6, abstol 1e-14, vntol 1e-8.
+6. The coarse arbiter's offset read 1.52 ps sigma over 8 samples, but
+   widening any device group of the arbiter four times left every sample
+   within 0.05 ps. The spread came from the bench's own drivers, whose
+   mismatch changed the shape of the tap edge. Fix: the drivers sit in a
+   subcircuit with its own MC_MM_SWITCH=0, which makes only its devices
+   nominal, and the arbiter's own offset reads 0.02 ps. A 19 % wider
+   tap-side input nfet moved the balance by only 0.2 ps.
+7. With nominal drivers the fine arbiter's own offset read 2.0 ps sigma,
+   against 1.3 ps. Four times the width of one group at a time gave 1.0 ps
+   (input nfets), 0.54 ps (cross nfets), 1.7 ps (cross pfets) and 2.1 ps
+   (input pfets). Fix: the cross nfets are 2.52 wide, which gives 0.86 ps
+   and loads no fine tap.
 
 5. Logic
 ========

@@ -18,12 +18,11 @@ xn2a q2  sample s2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 * Cross-coupled devices are standard-Vt. The pair has several ns before the
 * capture, so a slow regeneration at ss_cold is harmless. The pfets are off at
-* rest, so they are 0.18 long. The cross nfets set most of the offset, so they
-* are 2.52 wide (0.84 gave 2.0 ps sigma, 2.52 gives 0.9 ps); they load no tap.
+* rest, so they are 0.18 long.
 xp1b q1  q2     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn1b s1  q2     vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn1b s1  q2     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp2b q2  q1     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2b s2  q1     vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn2b s2  q1     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * output inverter, one capture flop and its wire, with a matching dummy on q2

@@ -171,11 +171,11 @@ term                                    sigma               at a boundary
 ======================================  ==================  ==============
 coarse stage delay (mismatch bench)     0.6 ps              0.15 LSB
 tree path against the dummy path        1.8 ps, estimated   0.44 LSB
-fine arbiter offset, both ends          0.86 ps / 8.2 x 1.4 0.04 LSB
+fine arbiter offset, both ends          2.0 ps / 8.2 x 1.4  0.08 LSB
 amplifier gain with the trim held       2.76 % of 16 codes  0.44 LSB
 ======================================  ==================  ==============
 
-The root sum is (0.15^2 + 0.44^2 + 0.04^2 + 0.44^2)^0.5 = 0.64 LSB, so the
+The root sum is (0.15^2 + 0.44^2 + 0.08^2 + 0.44^2)^0.5 = 0.65 LSB, so the
 worst of 12 boundaries, near 2.8 sigma, is about 1.8 LSB, with trim
 resolution (0.07 LSB) and amplifier curvature (0.03 LSB) on top. The limit
 is 0.9 LSB. The tree paths and the held-trim gain must each come down about

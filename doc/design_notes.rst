@@ -125,8 +125,11 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
 7. With nominal drivers the fine arbiter's own offset read 2.0 ps sigma,
    against 1.3 ps. Four times the width of one group at a time gave 1.0 ps
    (input nfets), 0.54 ps (cross nfets), 1.7 ps (cross pfets) and 2.1 ps
-   (input pfets). Fix: the cross nfets are 2.52 wide, which gives 0.86 ps
-   and loads no fine tap.
+   (input pfets). Cross nfets 2.52 wide gave 0.86 ps and load no fine tap,
+   but the 32 arbiters then raised the supply current at tt from 399.6 to
+   410.9 uA (clean-clone CI run), past its 400 uA limit. The change was
+   taken back, and the row stands in signoff/pending until current is
+   found for it elsewhere.
 
 5. Logic
 ========

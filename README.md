@@ -44,7 +44,7 @@ real-number model is not built, so none comes from a model.
 | supply current at 32 MHz | 399.6 uA | at most 400 uA | power, tt |
 | arbiter miss rate | 1.2e-15 (worst 1.2e-14 at ff_hot) | at most 1e-12 | arbiter, every corner |
 | coarse stage deviation, worst of 12 | 0.38 LSB, worst of 8 samples | at most 0.45 LSB | mismatch, 8 samples at tt |
-| coarse and fine arbiter offset sigma | 0.02 ps and 0.86 ps | 1 ps and 1.3 ps | mismatch, 8 samples at tt |
+| coarse and fine arbiter offset sigma | 0.02 ps and 2.0 ps (fine unmet) | 1 ps and 1.3 ps | mismatch, 8 samples at tt |
 | W2 path against its replica, sigma | 7.19 ps (unmet) | 3 ps | residue_pair, 8 samples at tt |
 | amplifier gain sigma, trim held | 2.76 % (unmet) | 0.6 % | ta_mismatch, 8 samples at tt |
 | DNL, INL, model match | not built | 0.9 LSB, 3 LSB, 1 LSB | |

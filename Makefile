@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all build test convert transfer signoff neartap crossings clean
+.PHONY: all build test convert transfer signoff neartap arming crossings clean
 
 all: build
 
@@ -45,6 +45,10 @@ signoff: build
 # stop stepped by 0.1 ps over +-2 ps around one coarse tap
 neartap: build
 	$(PYTHON) -m tdc.neartap
+
+# stop stepped by 0.1 ps over +-3 ps around the arming point, at tt and ss_cold
+arming: build
+	$(PYTHON) -m tdc.arming
 
 clean:
 	rm -rf build

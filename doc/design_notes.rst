@@ -131,6 +131,20 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    taken back, and the row stands in signoff/pending until current is
    found for it elsewhere.
 
+8. The tree bench (`python3 -m tdc.tree`) puts each of the 12 paths in turn
+   against the dummy path. The buffered tree gave a worst path offset of
+   0.12 LSB on nominal devices and 3.53 LSB at seed 3 at tt, with 500 ps of
+   delay and 36 uA. A one-level selector onto a keeper-held bus (design
+   review, section 7) gave 0.045 LSB nominal and 1.14 LSB at seed 3 with
+   0.84 um tap nfets, then 0.38 to 0.97 LSB over 8 samples with 1.26 um tap
+   nfets, 163 ps of delay and 16 uA. Its bus floated low at ss_cold when the
+   selection changed before the tap fell, which a keeper cured, and the
+   review found that the clear leaves it low as well. The mismatch split
+   was read two ways: with the other devices nominal, the tap nfet alone
+   gave 1.07 ps at 0.84 um, while 10 mV offsets on single devices put the
+   gate's output pfet and the bus pull-down ahead of a 2.52 um tap nfet.
+   The selector is not taken until the review's findings are fixed.
+
 5. Logic
 ========
 
@@ -258,6 +272,52 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
 7. With the W2 pair built, the residue offset was +4.8 LSB at tt. The second
    entry inverter of the start side is 0.2 long, which puts it at +1.5 LSB.
 
+8. The arming sweep (`make arming`, tdc/arming.py) stepped a 2.4 GHz stop by
+   0.1 ps over +-3 ps of the arming point with the logic in the loop. On
+   the front as built 48 of 61 codes at tt (arming point -47.6 ps, code 25)
+   and 61 of 61 at ss_cold (-57.6 ps, code 48) were wrong and unflagged:
+   an edge just past the arming point read 29 down to 6 at tt where about 0
+   was due. Run on the front alone, such an edge reaches stop_level up to
+   95 ps late at 0.1 ps past the arming point and 18 ps late at 5 ps,
+   because it meets the stop latch while the arm latch is still resolving,
+   so the capture is timed by ref and armed rather than by the stop.
+
+9. Three fronts were tried against it. Taking the arm decision on s_n with
+   three ref-gated settling stages before the stop latch lost every DCO
+   edge at ss_cold, because s and the gate signal overlapped for only
+   116 ps. A NAND of the gate and arm_n in the latch, with 3:1 settling
+   stages, caught the ss_cold edges but left taken edges 68 ps late at
+   0.1 ps and drew 0.7 uA more. Delaying ref to the arm gate by two
+   inverters cut the late tail to 8 ps at tt but moved the arming point to
+   -15 ps and left ss_cold wrong. No sizing removes the tail. The fix to
+   build is a capture that samples armed on the stop's rising edge.
+
+10. The transfer's scatter at ss_cold comes from the stop path. With a
+    running DCO its 217 ps low phase does not let the first gate and the two
+    stop inverters settle, so a DCO edge reaches stop_level 11.7 ps (about
+    2 codes) earlier than a lone stop edge, against 3.6 ps at tt. The
+    transfer bench drives the intervals up to 300 ps with a running DCO and
+    those from 380 ps up with a lone stop, so the upper samples sit about 2
+    codes below the line of the lower ones. The residue offset per tap
+    (`python3 -m tdc.residue --taps 1 3 6 9 11`) moves linearly, from 2.38
+    to 4.16 LSB at tt and 0.71 to 2.37 LSB at ss_cold, and the fitted line
+    absorbs it. The stop-first outputs lead the second edges by 380 ps or
+    more at every tap.
+
+11. Wider stop stages (first gate 0.84/1.26, the three inverters up to
+    0.84/2.0) settle within the DCO's low phase: the difference between a DCO
+    edge and a lone edge fell from 11 to 12 ps to 3 to 4 ps at ss_cold and
+    from 8 to 10 ps to 2 to 4 ps at ss_hot, and the transfer at ss_cold gave
+    0.62 LSB. They draw 6 uA more at tt, because they toggle at the DCO rate
+    through the window, which the supply row cannot take with the present
+    tree. Run together with the one-level selector of section 4 item 8, the
+    amplifier sizes of section 10 item 8 and the wider fine arbiter of
+    section 4 item 7, the transfer gave 0.77 LSB at tt and 0.62 at ss_cold,
+    but 15.4 LSB at ss_hot, where the first two DCO conversions read 24 and
+    40, one coarse step above their place. The committed front with the
+    selector showed the same step at ss_cold. Its cause is not found, so
+    none of these changes is taken yet.
+
 9. Fine side
 ============
 
@@ -311,13 +371,61 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    The sample deck holds no chains, and seeds are compared within one deck
    form only.
 
+6. The gain sigma with the code held was 2.76 % and its dominant term was
+   not known. A run with one device group mismatched at a time (seeds 1 to
+   4 at tt, code 25 searched on nominal devices and held, subcircuit-local
+   MC_MM_SWITCH=0 on the others) gave the RMS gain deviations below. The
+   slow-stage MIM, first suspected, is negligible.
+
+   =====================================  ==============
+   group with mismatch                    gain deviation
+   =====================================  ==============
+   latch set nfet, 3.0/0.4                1.71 %
+   latch cross nfet                       1.03 %
+   output first stage                     0.73 %
+   slow nfet                              0.53 %
+   set drivers                            0.40 %
+   slow pfet and pre-inverter             0.31 %
+   bank switches and MIMs                 0.17 %
+   fixed load MIM                         0.11 %
+   set pfet, cross pfet, slow MIM, input  below 0.11 % each
+   =====================================  ==============
+
+   Cross nfets of 5.6/2.52 and input inverters of 1.26/2.52 at L 0.3, with
+   the fixed MIM cut to 7.55 x 7.55 for the cross gates' load, gave a gain
+   sigma of 2.47 % (ta_mismatch, 8 samples at tt, code 25) and an input
+   offset sigma of 6.2 ps, from 12 ps.
+
+7. A larger set nfet cuts the largest term but moves the gain's corner
+   spread beyond the bank. Set nfet 8/0.3 with cross nfets 7.92/3.56 and no
+   fixed MIM gave 1.33 % at tt, but code 63 reached only a gain of 7.41 at
+   ss_cold against 8.38, because a load made mostly of gate capacitance
+   shrinks at ss. Set nfet 6/0.8 put tt at code 0 (8.53 against 8.23), and
+   with the fixed MIM cut to 6.74 ff_hot at code 0 (9.32 against 8.15). A
+   doubled output stage alone left 2.39 %. The present sizes span codes 14
+   (ff_hot) to 54 (ss_cold), so the bank needs more reach, or the gain
+   better corner tracking, before the set nfet can grow.
+
+8. The new sizes widened the gain's corner spread, so at the crossings the
+   trim search ended on code 0 at ff, 1.62 V and 85 C (8.33 against a target
+   of 8.12) and on code 63 at ss, 1.98 V and -20 C (8.25 against 8.39). The
+   bank's MIM areas and switch widths were made 1.3 times larger, so a step
+   is about 1.7 fF, and the fixed MIM cut to 88 fF (6.52 x 6.52) to centre
+   the codes. The ta bench then gave code 7 (1.95 %) at ff, 1.62 V and 85 C,
+   and 3.14 % at tt and 4.21 % at ss_cold, against 2.80 % and 3.89 % before,
+   because more of the node is now gate capacitance. With these sizes and
+   nothing else changed, the transfer gave 0.59 LSB at tt, 0.96 at ss_cold
+   and 0.99 at ss_hot, but the power bench put the supply current at tt at
+   403.1 uA (amplifier 77.1 uA against 75.6), past its 400 uA limit. The
+   sizes are not taken until current is found for them.
+
 11. Open
 ========
 
 1. The amplifier gain with the trim code held has a sigma of 2.76 % over the
    8 samples of the CI run at tt (ta_mismatch bench, code 22), against 0.6 %.
    A run by hand over seeds 1 to 8 gave 2.79 % and an input offset sigma of
-   12.0 ps. The dominant mismatch term is not found.
+   12.0 ps. The latch set nfet is the largest term (section 10, item 6).
    The row ta_gain_mismatch stands in signoff/pending.
 
 2. The W2 chain against its stop replica has a sigma of 7.2 ps at tt and
@@ -334,7 +442,11 @@ its fix. Figures are from schematic simulations at tt unless a corner is named.
    the samples below 420 ps and lies 3.2 codes below it; the samples up to
    420 ps scatter up to 1.7 codes about a line through all of them, and the
    converter makes 16.38 codes a coarse step at ss_cold against 15.96 at tt.
-   Two attempts are recorded; the cause of the scatter is not found.
+   The cause was found in a third attempt (section 8, item 10): the stop
+   path's latency differs by about 2 codes between a running DCO and a lone
+   stop at ss_cold. Wider stop stages (section 8, item 11) and the amplifier
+   sizes of section 10, item 8 each brought the row under 3 LSB at ss_cold,
+   but each took the supply current at tt past 400 uA.
 
 12. Crossings
 =============

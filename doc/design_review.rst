@@ -246,20 +246,29 @@ serious findings of section 3 that were still open.
      - A DCO edge that meets arming leaves the arm latch hovering (section 3,
        finding 2).
      - serious
-     - Not fixed. Listed in signoff/pending.
-     - To come: a 2.4 GHz stop stepped by 0.1 ps across +-3 ps of the arming
-       point at tt and ss_cold, logic in the loop.
+     - Not fixed. The sweep shows it: 48 of 61 codes at tt and 61 of 61 at
+       ss_cold wrong and unflagged, because an edge just past the arming
+       point is captured up to 95 ps late. A capture that samples armed on
+       the stop's rising edge is to be built (design notes, section 8,
+       items 8 and 9). Listed in signoff/pending.
+     - `make arming`: a 2.4 GHz stop stepped by 0.1 ps across +-3 ps of the
+       arming point at tt and ss_cold, logic in the loop.
    * - 2
      - Buffered tree paths add about 1.8 ps of path-to-path sigma (section 3,
        finding 3).
      - serious
-     - Not fixed. Listed in signoff/pending.
-     - To come: the tree paths with mismatch in the mismatch run.
+     - Not fixed. Measured at up to 3.5 LSB worst path offset (tree bench,
+       seed 3 at tt). A one-level selector reached 0.38 to 0.97 LSB but was
+       not taken (section 7). Listed in signoff/pending.
+     - tree bench, row tree_path_mismatch with 8 samples at tt.
    * - 3
      - Held trim puts amplifier gain mismatch into every boundary (section 3,
        finding 4).
      - serious
-     - Not fixed. The held-trim gain sigma is measured.
+     - Not fixed. The latch set nfet is the largest term (design notes,
+       section 10, item 6). Wider cross nfets and longer input inverters
+       gave 2.47 % but more supply current than the row allows, and a larger
+       set nfet moves the gain's corner spread beyond the trim bank.
      - ta_mismatch bench, row ta_gain_mismatch with 8 samples (pending).
    * - 4
      - The arbiter row took W2 and t_c at tt from the command line, and
@@ -389,3 +398,92 @@ and arithmetic, given the specification, the plan and the design as built.
      - minor
      - doc/design.rst rewritten.
      - none, a document
+
+7. Review of a one-level residue selector
+=========================================
+
+To cut the tree's path-to-path offsets, a one-level selector was built in
+place of the buffered tree: each tap drives a NAND with a static enable
+(sf[j] and the binary-search decode of c equal to j), whose inverter pulls a
+shared bus low through a wide nfet; the pull-ups are gated by the enable, and
+one root inverter with a keeper drives residue_a. The dummy path is the same
+circuit, enabled, on a bus of its own. On the tree bench (8 samples at tt)
+it gave worst path offsets of 0.38 to 0.97 LSB against 3.5 LSB for the
+buffered tree, and 16 uA against 36 uA. It was reviewed by reading the
+specification and the plan and by scratch ngspice decks with kit devices,
+without the real coarse line, arbiters or front. The findings below kept it
+out of the design; the buffered tree stays until they are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The clear drops c and sf about 50 ps before the line reset reaches
+       the selected tap, so the enable falls with the tap high and the bus
+       is left low, residue_a high. The next conversion from a lower tap
+       starts with the bus at 0.67 V (0.57 V at ss_cold) and gives no
+       residue_a edge. After a supply ramp the bus settles at 0.3 to 0.4 V.
+     - serious
+     - A pfet on each bus, driven by the clear and held in power-down,
+       identical on both buses. A 1.0/0.18 pfet cured both cases in a copy
+       and added 0.3 ps to every path and to the dummy alike.
+     - To come with the selector: back-to-back conversions from a high tap
+       to a low one at every corner, with residue_a checked low from the
+       end of the clear to its edge.
+   * - 2
+     - Path offsets of 1.10 ps sigma between adjacent paths (0.27 LSB),
+       worst 2.63 ps, which takes the DNL estimate to about 0.99 LSB against
+       0.9. The gate's output pfet (0.49 ps) and the bus pull-down (0.34 ps)
+       set about 80 % of the variance, the tap nfet 0.21 ps at 2.52 um.
+     - serious
+     - Enlarge the output pfet and the pull-down by area at the same W/L;
+       they load no tap. Then bring the tap nfet back towards 1.3 um.
+     - tree bench, row tree_path_mismatch with 8 samples.
+   * - 3
+     - The decoded enable rises 408 ps after sf at ss_cold (190 ps at tt),
+       so an arbiter must resolve that much earlier than the second edge.
+       At 23 ps of regeneration time constant, 190 ps costs a factor of
+       about 3000 in the miss rate, which the arbiter bench does not see.
+     - serious
+     - Take sf straight into the tap gate (a NAND3 of tap, sf and the
+       decode), build the decode from fast two-input gates, and count the
+       enable delay in the arbiter bench's deadline.
+     - To come with the selector: the arbiter bench's deadline less the
+       enable delay at every corner; the stop stepped through the
+       metastable point of tap j+1 at ss_cold with the decode of the
+       captured c compared with the path used.
+   * - 4
+     - The bus was written as one lumped 10 fF. Split into 12 RC segments
+       (100 um of met1) with the root at one end, the delay rises 0.16 ps a
+       path, 1.7 ps from path 0 to 11, an INL bow of 0.42 LSB.
+     - minor
+     - Root driven from the middle of the bus, the wire written as
+       distributed RC, the dummy's driver at the mean position.
+     - tree bench on a distributed-wire netlist, and later on extraction.
+   * - 5
+     - The wider tap nfet raises t_c by about 1 % (1.26 um) to 5 % (2.5 um),
+       so the LSB at tt moves from 4.1 to about 4.3 ps.
+     - minor
+     - Size the tap nfet as finding 2 allows, and load tap 12 and the front
+       dummy stages with the same gate.
+     - stage and trim benches, which load the chain as the converter does.
+   * - 6
+     - The specification and the plan describe a transmission-gate tree;
+       the selector is a keeper-held bus.
+     - minor
+     - Recorded as a change against the plan in the design as built if the
+       selector is taken.
+     - none, a document
+
+The review also checked three cases without a fault. For all 2048 patterns
+of c[11:1] exactly one path is enabled, and it is the tap that the logic's
+decode reports. The dummy path's nominal delay is within 0.13 ps of a
+selected path's, and its mismatch against the path mean (-1.7 to +1.5 ps per
+die) shifts the fine window without adding DNL. In power-down the selector
+drew 65 nA at ff_hot.

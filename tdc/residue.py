@@ -6,9 +6,12 @@ converter. Prints the residue offset, the lowest level of stop_residue and
 the front's supply current converting and in power-down.
 
 Run as python3 -m tdc.residue; prints one 'name = value' figure a line and
-exits non-zero when a simulation or a measurement fails.
+exits non-zero when a simulation or a measurement fails. With --taps it
+prints instead, for single stops at mid-step of each given tap, the offset,
+the W2, the margin of sf over the second edge and the stop latency there.
 """
 
+import argparse
 import math
 import sys
 
@@ -160,14 +163,16 @@ def locate(folder, half):
     the tap times and the stop latency."""
     periods = [Period("single", LATE_STOP_PS), Period("run", LATE_STOP_PS), Period("none")]
     control = [converter.tran(periods, last=1), *tap_probes(1, half), *stop_probe(0, half, LATE_STOP_PS),
-               f"meas tran k0_armed when v(xfront.armed)={half} rise=1 td={converter.start(0) - 1e-9:.6e}"]
+               f"meas tran k0_armed when v(xfront.armed)={half} rise=1 td={converter.start(0) - 1e-9:.6e}",
+               f"meas tran k0_stop_level when v(stop_level)={half} rise=1 td={converter.start(0):.6e}"]
     text = spice.run(deck("residue: tap times", periods, "0", folder, control), folder, "residue_locate")
     found = spice.values(text)
     begin = converter.start(1)
     taps = [spice.figure(found, f"k1_tap{i}") - begin for i in range(TAPS)]
     stop_level = spice.figure(found, "k1_stop_level") - begin
     t_c = (taps[11] - taps[0]) / 11
-    return taps, stop_level, t_c, arming_lead(found, 0, LATE_STOP_PS)
+    single = spice.figure(found, "k0_stop_level") - converter.start(0) - LATE_STOP_PS * 1e-12
+    return taps, stop_level, t_c, arming_lead(found, 0, LATE_STOP_PS), single
 
 
 def measure(folder, half, intervals):
@@ -217,12 +222,95 @@ def figures(found, count, supply):
     return values
 
 
-def main():
+# ------------------------------------------------------------------------------
+# offset tap by tap
+# ------------------------------------------------------------------------------
+
+def tap_intervals(taps, latency, t_c, chosen):
+    """Single-stop intervals (ps after ref) that place stop_level at mid-step
+    after each chosen tap; taps and latency in seconds."""
+    intervals = []
+    for j in chosen:
+        if not 0 <= j < TAPS - 1:
+            raise ValueError(f"tap {j} has no step after it")
+        interval = (taps[j] + t_c / 2 - latency) * 1e12
+        if interval < 30:
+            raise ValueError(f"tap {j} needs a stop {interval:.1f} ps after ref, too close to arming")
+        intervals.append(interval)
+    return intervals
+
+
+def path_probes(k, half, interval_ps):
+    """Stop pin, stop_residue, every sf and every tap's second edge of
+    conversion k."""
+    begin = converter.start(k)
+    lines = [f"meas tran k{k}_stop when v(stop)={half} rise=1 td={begin + interval_ps * 1e-12 - 0.1e-9:.6e}",
+             f"meas tran k{k}_stop_residue when v(stop_residue)={half} rise=1 td={begin:.6e}"]
+    lines += [f"meas tran k{k}_sf{i} when v(sf{i})={half} rise=1 td={begin:.6e}" for i in range(TAPS - 1)]
+    lines += [f"meas tran k{k}_second{i} when v(tap{i})={half} rise=2 td={begin:.6e}" for i in range(TAPS - 1)]
+    return lines
+
+
+def measure_taps(folder, half, intervals):
+    """A settling period, then one single-stop conversion per interval."""
+    periods = [Period("single", intervals[0])] + [Period("single", interval) for interval in intervals]
+    control = [converter.tran(periods, last=len(periods) - 1)]
+    for k, interval in enumerate(intervals, start=1):
+        control += edge_probes(k, half) + path_probes(k, half, interval)
+    text = spice.run(deck("residue: offset tap by tap", periods, "0", folder, control), folder, "residue_taps")
+    return spice.values(text)
+
+
+def tap_figures(found, k, supply):
+    """Figures of conversion k in ps: the offset, the W2 and the margin of
+    sf over the second edge at the selected tap, both tree paths, the stop
+    replica and the stop latency."""
+    j, r, x, t_c = conversion(found, k, supply)
+    shift, codes = offset(r, x, t_c)
+    first = spice.figure(found, f"k{k}_tap{j}")
+    second = spice.figure(found, f"k{k}_second{j}")
+    stop_level = spice.figure(found, f"k{k}_stop_level")
+    stop_residue = spice.figure(found, f"k{k}_stop_residue")
+    return {"tap": j, "offset_lsb": codes, "offset_ps": shift * 1e12, "r_ps": r * 1e12,
+            "w2_ps": (second - first) * 1e12,
+            "sf_margin_ps": (second - spice.figure(found, f"k{k}_sf{j}")) * 1e12,
+            "path_a_ps": (spice.figure(found, f"k{k}_residue_a") - second) * 1e12,
+            "path_b_ps": (spice.figure(found, f"k{k}_residue_b") - stop_residue) * 1e12,
+            "replica_ps": (stop_residue - stop_level) * 1e12,
+            "latency_ps": (stop_level - spice.figure(found, f"k{k}_stop")) * 1e12}
+
+
+def by_tap(chosen):
     folder = spice.run_folder("/tmp/tdc_residue")
     supply = spice.vdd()
     half = f"{supply / 2:.4f}"
     try:
-        taps, stop_level, t_c, lead = locate(folder, half)
+        taps, _, t_c, _, latency = locate(folder, half)
+        intervals = tap_intervals(taps, latency, t_c, chosen)
+        found = measure_taps(folder, half, intervals)
+        rows = [tap_figures(found, k, supply) for k in range(1, len(intervals) + 1)]
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"residue bench failed: {failure}", file=sys.stderr)
+        return 1
+    print(f"t_c_ps = {t_c * 1e12:.4f}")
+    for row in rows:
+        j = row.pop("tap")
+        for name, value in row.items():
+            print(f"tap{j}_{name} = {value:.4f}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="residue offset and front current")
+    parser.add_argument("--taps", type=int, nargs="+", help="offset at mid-step of each tap, single stops")
+    options = parser.parse_args()
+    if options.taps:
+        return by_tap(options.taps)
+    folder = spice.run_folder("/tmp/tdc_residue")
+    supply = spice.vdd()
+    half = f"{supply / 2:.4f}"
+    try:
+        taps, stop_level, t_c, lead, _ = locate(folder, half)
         target, intervals = stop_intervals(taps, stop_level, LATE_STOP_PS * 1e-12, t_c)
         found = measure(folder, half, intervals)
         values = figures(found, len(intervals), supply)

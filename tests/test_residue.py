@@ -154,6 +154,57 @@ def test_arming_lead_from_path_and_arming_time():
 
 
 # ------------------------------------------------------------------------------
+# offset tap by tap
+# ------------------------------------------------------------------------------
+
+def test_tap_intervals_place_mid_step():
+    taps = [0.5e-9 + i * T_C for i in range(residue.TAPS)]
+    intervals = residue.tap_intervals(taps, 300e-12, T_C, [3, 11])
+    assert intervals == pytest.approx([410.0, 890.0])
+
+
+@pytest.mark.parametrize("chosen", [[0], [12], [-1]])
+def test_tap_intervals_refuse_early_or_missing_steps(chosen):
+    taps = [0.2e-9 + i * T_C for i in range(residue.TAPS)]
+    with pytest.raises(ValueError):
+        residue.tap_intervals(taps, 300e-12, T_C, chosen)
+
+
+def tap_values(j=7, second_after=1.2e-9, sf_before=0.3e-9):
+    found = conversion_values(j=j, r=20e-12, x=-12e-12)
+    first = found[f"k1_tap{j}"][0]
+    found[f"k1_second{j}"] = [first + second_after]
+    found[f"k1_sf{j}"] = [first + second_after - sf_before]
+    found["k1_stop"] = [found["k1_stop_level"][0] - 450e-12]
+    found["k1_stop_residue"] = [found["k1_stop_level"][0] + 1.1e-9]
+    found["k1_residue_a"] = [first + second_after + 400e-12]
+    found["k1_residue_b"] = [found["k1_residue_a"][0] - 12e-12]
+    return found
+
+
+def test_tap_figures_known_answers():
+    row = residue.tap_figures(tap_values(), 1, SUPPLY)
+    assert row["tap"] == 7
+    assert row["w2_ps"] == pytest.approx(1200.0)
+    assert row["sf_margin_ps"] == pytest.approx(300.0)
+    assert row["path_a_ps"] == pytest.approx(400.0)
+    assert row["latency_ps"] == pytest.approx(450.0)
+    assert row["replica_ps"] == pytest.approx(1100.0)
+    assert row["offset_ps"] == pytest.approx(-12.0 - 20.0 + 30.0)
+
+
+def test_late_sf_gives_negative_margin():
+    assert residue.tap_figures(tap_values(sf_before=-40e-12), 1, SUPPLY)["sf_margin_ps"] == pytest.approx(-40.0)
+
+
+def test_tap_figures_missing_second_edge_fails():
+    found = tap_values()
+    del found["k1_second7"]
+    with pytest.raises(spice.SimulationError):
+        residue.tap_figures(found, 1, SUPPLY)
+
+
+# ------------------------------------------------------------------------------
 # W2 pair spread
 # ------------------------------------------------------------------------------
 

@@ -170,15 +170,17 @@ arithmetic that joins them, with an LSB of 4.1 ps and a gain of 8.2.
 term                                    sigma               at a boundary
 ======================================  ==================  ==============
 coarse stage delay (mismatch bench)     0.6 ps              0.15 LSB
-tree path against the dummy path        1.8 ps, estimated   0.44 LSB
+tree path against the dummy path        4.6 ps              1.13 LSB
 fine arbiter offset, both ends          2.0 ps / 8.2 x 1.4  0.08 LSB
 amplifier gain with the trim held       2.76 % of 16 codes  0.44 LSB
 ======================================  ==================  ==============
 
-The root sum is (0.15^2 + 0.44^2 + 0.08^2 + 0.44^2)^0.5 = 0.65 LSB, so the
-worst of 12 boundaries, near 2.8 sigma, is about 1.8 LSB, with trim
-resolution (0.07 LSB) and amplifier curvature (0.03 LSB) on top. The limit
-is 0.9 LSB. The tree paths and the held-trim gain must each come down about
-three times before the dnl row can hold, and the W2 pair (7.2 ps sigma at
+The tree figure is the RMS over the 8 samples of the spread of the 12 path
+offsets (tree bench). The root sum is (0.15^2 + 1.13^2 + 0.08^2 +
+0.44^2)^0.5 = 1.22 LSB, so the worst of 12 boundaries, near 2.8 sigma, is
+about 3.4 LSB, with trim resolution (0.07 LSB) and amplifier curvature
+(0.03 LSB) on top. The limit is 0.9 LSB. The tree paths must come down about
+eight times and the held-trim gain about three times before the dnl row can
+hold, and the W2 pair (7.2 ps sigma at
 tt, a shift of the fine window per die) adds a curvature term of 0.11 LSB at
 one sigma.

@@ -255,10 +255,10 @@ serious findings of section 3 that were still open.
        arming point at tt and ss_cold, logic in the loop.
    * - 2
      - Buffered tree paths add about 1.8 ps of path-to-path sigma (section 3,
-       finding 3).
+       finding 3); measured, it is 4.6 ps.
      - serious
-     - Not fixed. Measured at up to 3.5 LSB worst path offset (tree bench,
-       seed 3 at tt). A one-level selector reached 0.38 to 0.97 LSB but was
+     - Not fixed. Measured at 1.35 to 3.53 LSB worst path offset over 8
+       samples at tt, 4.6 ps RMS path sigma (tree bench, final CI run). A one-level selector reached 0.38 to 0.97 LSB but was
        not taken (section 7). Listed in signoff/pending.
      - tree bench, row tree_path_mismatch with 8 samples at tt.
    * - 3

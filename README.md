@@ -45,6 +45,7 @@ real-number model is not built, so none comes from a model.
 | arbiter miss rate | 1.2e-15 (worst 1.2e-14 at ff_hot) | at most 1e-12 | arbiter, every corner |
 | coarse stage deviation, worst of 12 | 0.38 LSB, worst of 8 samples | at most 0.45 LSB | mismatch, 8 samples at tt |
 | coarse and fine arbiter offset sigma | 0.02 ps and 2.0 ps (fine unmet) | 1 ps and 1.3 ps | mismatch, 8 samples at tt |
+| tree path against the dummy path, worst of 12 from their mean | 3.53 LSB, worst of 8 samples (1.35 to 3.53, unmet) | at most 0.45 LSB | tree, 8 samples at tt |
 | W2 path against its replica, sigma | 7.19 ps (unmet) | 3 ps | residue_pair, 8 samples at tt |
 | amplifier gain sigma, trim held | 2.76 % (unmet) | 0.6 % | ta_mismatch, 8 samples at tt |
 | DNL, INL, model match | not built | 0.9 LSB, 3 LSB, 1 LSB | |
@@ -60,31 +61,31 @@ over their allotments.
 
 ## CI time
 
-The final clean-clone CI run took 32.6 minutes of wall time on this 8-core
-machine, of which `signoff run -j 3` took 1902 s, with 6541 s of user and
-82 s of system CPU time (1.84 hours, against a budget of 3 hours; a machine
-twice as slow would need about 3.7 hours, over the budget). Its figures equal
-those above. The table gives the wall time of each bench at each corner, or
-of each mismatch sample at tt, in seconds, from the run folders' file times
-of the clean-clone run before it, on the same benches.
-Transfer (two runs after its trim search), wakeup and power at tt start two
-ngspice runs at once, so their CPU time is up to twice the figure.
+The final clean-clone CI run (`.ci/run` with an empty HOME) took 49.3 minutes
+of wall time on this 8-core machine, of which `signoff run -j 3` took 2892 s,
+with 10104 s of user and 90 s of system CPU time (2.83 hours, against a
+budget of 3 hours; a machine twice as slow would need about 5.7 hours, over
+the budget). Its figures equal those above. The table gives the wall time of
+each bench at each corner, or of each mismatch sample at tt, in seconds, from
+the run folders' file times of that run. Transfer, wakeup and power at tt
+start two ngspice runs at once, so their CPU time is up to twice the figure.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | time-out |
 |---|---|---|---|---|---|---|
-| transfer | 233 | 236 | 230 | 243 | 211 | 3600 |
-| wakeup | 81 | 81 | 84 | 90 | 78 | 2400 |
-| power | 832 | 103 | 98 | 110 | 96 | 2400 |
-| ta | 120 | 130 | 123 | 119 | 117 | 1200 |
-| residue | 167 | 180 | 173 | 189 | 168 | 720 |
-| arbiter | 53 | 55 | 53 | 54 | 51 | 600 |
-| stage | 10 | 10 | 10 | 9 | 9 | 1800 |
+| transfer | 388 | 397 | 376 | 370 | 285 | 3600 |
+| wakeup | 126 | 137 | 132 | 143 | 130 | 2400 |
+| power | 983 | 131 | 119 | 138 | 113 | 2400 |
+| ta | 129 | 134 | 127 | 123 | 127 | 1200 |
+| residue | 208 | 234 | 219 | 273 | 242 | 720 |
+| arbiter | 65 | 61 | 58 | 65 | 59 | 600 |
+| stage | 11 | 12 | 11 | 11 | 11 | 1800 |
 
 | bench, 8 samples at tt | each sample | time-out |
 |---|---|---|
-| ta_mismatch | 113 to 116 | 1200 |
-| mismatch | 23 to 24 | 600 |
-| residue_pair | 1 | 300 |
+| ta_mismatch | 133 to 162 | 1200 |
+| tree | 110 to 129 | 600 |
+| mismatch | 29 to 38 | 600 |
+| residue_pair | 1 to 2 | 300 |
 
 ## Use
 
@@ -99,8 +100,10 @@ make convert
 
 Runs too long for CI, whose results are recorded in doc/design_notes.rst
 and doc/design_review.rst: `make neartap` (the stop stepped across one coarse
-tap) and `make crossings` (each block's shortest bench at the crossings of
-supply, temperature and passives). The amplifier core's layout is drawn by
+tap), `make arming` (a 2.4 GHz stop stepped by 0.1 ps across the arming
+point at tt and ss_cold, logic in the loop; it fails today) and `make
+crossings` (each block's shortest bench at the crossings of supply,
+temperature and passives). The amplifier core's layout is drawn by
 `$PYTHON_EXE layout/ta_core.py`, which writes build/layout/ta_core.gds.
 
 The tests (Python measurement scripts, Icarus logic benches, the synthesised

@@ -8,6 +8,8 @@ tdc: design notes
 
 Each failure met while building the converter is kept here with its cause and
 its fix. Figures are from schematic simulations at tt unless a corner is named.
+Figures of trials that were not taken come from runs by hand of the named
+bench on a copy of the tree holding the trial, not from a CI run.
 
 1. Front and coarse line
 ========================

@@ -147,6 +147,19 @@ bench on a copy of the tree holding the trial, not from a CI run.
    gate's output pfet and the bus pull-down ahead of a 2.52 um tap nfet.
    The selector is not taken until the review's findings are fixed.
 
+9. The coarse arbiter's offset spread over the 8 samples was 0.016 ps
+   sigma, which looked too small. The mismatch bench now prints the
+   threshold shift that each sample drew for the arbiter's input pair and
+   cross pair (tap side less stop side). Two samples at tt (`signoff sim
+   signoff/tdc.toml mismatch --corner tt --samples 2`) drew input pairs of
+   -27.0 and +2.1 mV and cross pairs of 13.5 and 20.8 mV, yet their offsets
+   differed by 0.01 ps, so the devices do vary and the bench reads c, the
+   output that the logic captures. The arbiter is simply insensitive: on
+   nominal devices a 50 % wider tap-side input nfet moved the balance by
+   0.55 ps and a doubled tap-side input pfet by 0.74 ps, because the pair
+   decides after both inputs are fully on, where 30 mV is a few percent of
+   the drive.
+
 5. Logic
 ========
 

@@ -128,9 +128,26 @@ meas tran t_tap when v(tap)=$&half rise=1
 meas tran t_stop when v(stop)=$&half rise=1
 let {kind}_offset_s = t_tap - t_stop
 print {kind}_offset_s
+{device_lines(kind)}
 .endc
 .end
 """
+
+
+def device_lines(kind):
+    """For the coarse arbiter, the threshold shifts that the sample drew for
+    its input pair and its cross pair (tap side less stop side, in mV), so a
+    spread of offsets that looks too small can be checked against the
+    devices themselves."""
+    if kind != "arb":
+        return ""
+    pairs = {"arb_input_dvth_mv": ("xn1a", "xn2a", "nfet_01v8"),
+             "arb_cross_dvth_mv": ("xn1b", "xn2b", "nfet_01v8_lvt")}
+    lines = []
+    for name, (tap_side, stop_side, model) in pairs.items():
+        probe = "@m.xdut.{}.msky130_fd_pr__" + model + "[delvto]"
+        lines += [f"let {name} = ({probe.format(tap_side)} - {probe.format(stop_side)}) * 1000", f"print {name}"]
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -153,6 +170,8 @@ def main(argv=None):
         for kind in ("arb", "farb"):
             found = spice.values(spice.run(offset_deck(header, netlist, kind), folder, kind))
             offsets[kind] = spice.figure(found, f"{kind}_offset_s")
+            if kind == "arb":
+                shifts = {name: spice.figure(found, name) for name in ("arb_input_dvth_mv", "arb_cross_dvth_mv")}
             if abs(offsets[kind]) > 0.9 * SPAN:
                 raise spice.SimulationError(f"{kind} balance at the edge of the +-{SPAN * 1e12:g} ps search")
     except (spice.SimulationError, ValueError) as error:
@@ -164,6 +183,8 @@ def main(argv=None):
     print(f"stage_dev_lsb = {deviation:.4f}")
     for kind, offset in offsets.items():
         print(f"{kind}_offset_ps = {offset * 1e12:.4f}")
+    for name, shift in shifts.items():
+        print(f"{name} = {shift:.3f}")
     return 0
 
 

@@ -33,3 +33,17 @@ def test_doubled_step_halves_the_deviation_in_lsb():
 def test_missing_or_garbled_delays_fail(delays):
     with pytest.raises(ValueError):
         mismatch.stage_deviation(delays)
+
+
+def test_arbiter_device_shifts_take_tap_side_less_stop_side():
+    lines = mismatch.device_lines("arb").splitlines()
+    inputs = next(line for line in lines if line.startswith("let arb_input_dvth_mv"))
+    assert inputs.index("xdut.xn1a.") < inputs.index(" - ") < inputs.index("xdut.xn2a.")
+    cross = next(line for line in lines if line.startswith("let arb_cross_dvth_mv"))
+    assert "nfet_01v8_lvt[delvto]" in cross and cross.index("xn1b") < cross.index("xn2b")
+    assert cross.endswith("* 1000")
+    assert "print arb_input_dvth_mv" in lines and "print arb_cross_dvth_mv" in lines
+
+
+def test_fine_arbiter_has_no_device_shifts():
+    assert mismatch.device_lines("farb") == ""

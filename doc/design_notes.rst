@@ -434,6 +434,15 @@ bench on a copy of the tree holding the trial, not from a CI run.
    403.1 uA (amplifier 77.1 uA against 75.6), past its 400 uA limit. The
    sizes are not taken until current is found for them.
 
+9. The amplifier mismatch bench ran the nominal 13-point sweep again for
+   every sample, and then the sample's own, 125 s a sample at tt. The
+   sample's gain is now taken as the trim search takes the gain of every
+   code, from two conversions at x = -t_c/2 and +t_c/2, and compared with
+   the gain that the nominal search recorded for the held code. Two samples
+   at tt (`signoff sim signoff/tdc.toml ta_mismatch --corner tt --samples
+   2`) gave gain deviations of -1.93 and +3.62 %, against -1.85 and +3.63 %
+   from the sweeps, in 57 s a sample.
+
 11. Open
 ========
 

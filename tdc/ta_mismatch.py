@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # ta_mismatch.py  amplifier gain of one mismatch sample, trim held
 # ------------------------------------------------------------------------------
-"""Trim search on nominal devices, then the sample's own sweep with that code.
+"""Trim search on nominal devices, then the sample's own gain with that code.
 
 Run as python3 -m tdc.ta_mismatch under a header that selects the kit's _mm
 section. Prints one 'name = value' figure a line and exits non-zero when a
@@ -16,13 +16,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tdc import gain, spice, ta, trim
+from tdc import spice, trim
 
 NOMINAL = ".param MC_MM_SWITCH=0"
-# The gain of a sample is the slope of the best line through all 13 points, so
-# the 5 ps step's 0.15 ps of edge jitter, which moves single incremental gains
-# by up to 2 %, averages out; it halves the bench's time.
-STEP = trim.STEP
+# The sample's gain is taken as the search takes the gain of every code, from
+# two conversions at x = -t_c/2 and +t_c/2, so it compares with the nominal
+# gain of the held code as the search measured it, and no 13-point sweep runs.
+PAIR = (-0.5, 0.5)
 
 
 class MismatchError(ValueError):
@@ -71,15 +71,31 @@ def seeds(text):
     return found
 
 
-def sweep_figures(found):
-    """Gain and offsets of the 13-point sweep that a session printed."""
-    x = found.get("sweep_x", [])
-    d = found.get("sweep_d", [])
-    if len(x) != len(ta.POINTS) or len(d) != len(ta.POINTS):
-        raise MismatchError(f"sweep printed {len(x)} inputs and {len(d)} outputs, {len(ta.POINTS)} expected")
-    sweep = gain.analyse([value * 1e12 for value in x], [value * 1e12 for value in d])
-    return {"gain": sweep["slope"], "offset_ps": sweep["offset"],
-            "offset_in_ps": -sweep["offset"] / sweep["slope"], "gain_err_pct": sweep["gain_err_pct"]}
+def pair_figures(found):
+    """Gain and offsets of the two conversions that a sample session printed,
+    in ps; the offset is the output at x = 0 and offset_in the input that
+    gives zero output."""
+    x = found.get("pair_x", [])
+    d = found.get("pair_d", [])
+    if len(x) != len(PAIR) or len(d) != len(PAIR):
+        raise MismatchError(f"the sample printed {len(x)} inputs and {len(d)} outputs, {len(PAIR)} expected")
+    if not all(math.isfinite(value) for value in x + d):
+        raise MismatchError("a sample conversion did not resolve")
+    if not x[1] - x[0] > 0:
+        raise MismatchError(f"the sample's inputs {x} do not rise from the first conversion to the second")
+    slope = (d[1] - d[0]) / (x[1] - x[0])
+    if not slope > 0:
+        raise MismatchError(f"the sample's gain {slope:g} is not positive")
+    offset = d[0] - slope * x[0]
+    return {"gain": slope, "offset_ps": offset * 1e12, "offset_in_ps": -offset / slope * 1e12}
+
+
+def nominal_gain(result):
+    """Gain of the held code on nominal devices, as the search measured it."""
+    value = result.gains.get(result.code)
+    if value is None or not math.isfinite(value):
+        raise MismatchError(f"the search recorded no gain for its own code {result.code}")
+    return value
 
 
 # ------------------------------------------------------------------------------
@@ -103,21 +119,29 @@ def nominal_delays(folder, header=None):
 
 
 def nominal_deck(folder, header=None, delays=None):
-    """The trim search and the sweep on nominal devices, with the stage delays
-    of a nominal chains run when given."""
-    text = trim.deck(folder, title="ta mismatch, nominal devices", tail=ta.sweep_tail(STEP), delays=delays)
+    """The trim search on nominal devices, with the stage delays of a nominal
+    chains run when given."""
+    text = trim.deck(folder, title="ta mismatch, nominal devices", delays=delays)
     return nominal(text, folder, header)
 
 
 def sample_deck(folder, code, t_c, header=None):
-    """The sample's own sweep with the trim code and input steps of the nominal run."""
+    """The sample's own pair of conversions with the trim code and t_c of the nominal run."""
     if not (0 <= code <= trim.LAST) or not (0 < t_c < 1e-9):
         raise MismatchError(f"code {code} or t_c {t_c:g} s is out of range")
     control = [".control", "set num_threads=1",
-               "save v(in_a) v(in_b) v(out_a) v(out_b) vdda#branch",
+               "save v(in_a) v(in_b) v(out_a) v(out_b)",
                "let vsup = @vdd[dc]", "let level = 0",
                f"let t_c = {t_c:.6e}", f"let code = {code}",
-               *trim._set_code("code"), *ta.sweep_tail(STEP), ".endc"]
+               *trim._set_code("code"),
+               *trim._pwl_vector("pair_a", ["0"] * len(PAIR)),
+               *trim._pwl_vector("pair_b", [f"{share} * t_c" for share in PAIR]),
+               "alter @vsa[pwl] = pair_a", "alter @vsb[pwl] = pair_b",
+               f"tran {trim.STEP} {trim.START + len(PAIR) * trim.PERIOD:.6e}",
+               *trim._edges(len(PAIR))]
+    for index in range(1, len(PAIR) + 1):
+        control += [f"let pair_x = x{index}", "print pair_x", f"let pair_d = d{index}", "print pair_d"]
+    control += [".endc"]
     return (f"* ta mismatch, sample with code {code} held\n"
             f".include {header or spice.header(folder)}\n"
             f".include {spice.netlist(folder, trim.CELLS)}\n\n"
@@ -131,45 +155,43 @@ def sample_deck(folder, code, t_c, header=None):
 def measure(folder):
     found = spice.values(spice.run(nominal_deck(folder, delays=nominal_delays(folder)), folder, "ta_nominal"))
     result = trim.read(found)
-    nominal = sweep_figures(found)
+    reference = nominal_gain(result)
 
     found = spice.values(spice.run(sample_deck(folder, result.code, result.t_c), folder, "ta_sample"))
-    sample = sweep_figures(found)
+    sample = pair_figures(found)
 
     return {
         "gain": sample["gain"],
-        "gain_dev_pct": deviation_pct(sample["gain"], nominal["gain"]),
+        "gain_dev_pct": deviation_pct(sample["gain"], reference),
         "offset_ps": sample["offset_ps"],
         "offset_in_ps": sample["offset_in_ps"],
-        "gain_err_pct": sample["gain_err_pct"],
-        "gain_nominal": nominal["gain"],
+        "gain_nominal": reference,
         "trim_code": result.code,
         "t_c_ps": result.t_c * 1e12,
     }
 
 
 def measure_seeds(folder, chosen, parallel=2):
-    """One nominal search, then every seed's own sweep with its code held."""
+    """One nominal search, then every seed's own gain with its code held."""
     corner = spice.corner()
     header = spice.dev_header(folder, corner, seed=chosen[0])
     found = spice.values(spice.run(nominal_deck(folder, header, nominal_delays(folder, header)), folder, "ta_nominal"))
     result = trim.read(found)
-    nominal = sweep_figures(found)
+    reference = nominal_gain(result)
 
     def sample(seed):
         place = Path(folder) / f"seed_{seed}"
         place.mkdir(parents=True, exist_ok=True)
         deck = sample_deck(place, result.code, result.t_c, spice.dev_header(place, corner, seed=seed))
-        return sweep_figures(spice.values(spice.run(deck, place, "ta_sample")))
+        return pair_figures(spice.values(spice.run(deck, place, "ta_sample")))
 
     with ThreadPoolExecutor(max_workers=parallel) as pool:
         samples = list(pool.map(sample, chosen))
 
-    values = {"trim_code": result.code, "gain_nominal": nominal["gain"], "offset_in_nominal_ps": nominal["offset_in_ps"]}
+    values = {"trim_code": result.code, "gain_nominal": reference}
     for seed, figures in zip(chosen, samples):
-        values[f"gain_dev_pct_{seed}"] = deviation_pct(figures["gain"], nominal["gain"])
+        values[f"gain_dev_pct_{seed}"] = deviation_pct(figures["gain"], reference)
         values[f"offset_in_ps_{seed}"] = figures["offset_in_ps"]
-        values[f"gain_err_pct_{seed}"] = figures["gain_err_pct"]
     values["gain_dev_mean_pct"], values["gain_sigma_pct"] = spread(
         [values[f"gain_dev_pct_{seed}"] for seed in chosen])
     values["offset_in_mean_ps"], values["offset_in_sigma_ps"] = spread(
@@ -181,7 +203,7 @@ def main(arguments=()):
     folder = spice.run_folder("/tmp/tdc_ta_mismatch")
     try:
         values = measure_seeds(folder, seeds(arguments[0])) if arguments else measure(folder)
-    except (spice.SimulationError, trim.TrimError, gain.GainError, MismatchError) as failure:
+    except (spice.SimulationError, trim.TrimError, MismatchError) as failure:
         print(f"ta mismatch bench failed: {failure}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tdc import spice, ta_mismatch
+from tdc import spice, ta_mismatch, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -32,26 +32,51 @@ def test_deviation_without_a_valid_gain_fails(sample, nominal):
 
 
 # ------------------------------------------------------------------------------
-# sweep read from a session log
+# sample pair read from a session log
 # ------------------------------------------------------------------------------
 
-def test_sweep_of_the_ideal_law():
-    # alpha 3 t_c, tau 12 t_c and 5 ps at the output
-    figures = ta_mismatch.sweep_figures(found("ta_mismatch_law.log"))
-    assert figures["gain"] == pytest.approx(8.0756, rel=1e-4)
-    assert figures["offset_ps"] == pytest.approx(5.0, abs=1e-3)
-    assert figures["offset_in_ps"] == pytest.approx(-5.0 / 8.0756, rel=1e-3)
-    assert figures["gain_err_pct"] == pytest.approx(2.52, abs=0.02)
+def test_pair_known_answer():
+    # d = 8 x + 5 ps at x = -30 ps and +30 ps
+    figures = ta_mismatch.pair_figures(found("ta_mismatch_pair.log"))
+    assert figures["gain"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["offset_ps"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["offset_in_ps"] == pytest.approx(-0.625, abs=1e-6)
 
 
-def test_sweep_missing_a_point_fails():
+def test_pair_gain_is_not_halved_or_doubled_by_the_input_step():
+    doubled = {"pair_x": [-60e-12, 60e-12], "pair_d": [-475e-12, 485e-12]}
+    assert ta_mismatch.pair_figures(doubled)["gain"] == pytest.approx(8.0, rel=1e-6)
+
+
+def test_pair_with_swapped_outputs_fails():
+    swapped = {"pair_x": [-30e-12, 30e-12], "pair_d": [245e-12, -235e-12]}
     with pytest.raises(ta_mismatch.MismatchError):
-        ta_mismatch.sweep_figures(found("ta_mismatch_short.log"))
+        ta_mismatch.pair_figures(swapped)
 
 
-def test_sweep_missing_entirely_fails():
+def test_pair_with_inputs_in_the_wrong_order_fails():
+    reversed_inputs = {"pair_x": [30e-12, -30e-12], "pair_d": [-235e-12, 245e-12]}
     with pytest.raises(ta_mismatch.MismatchError):
-        ta_mismatch.sweep_figures({})
+        ta_mismatch.pair_figures(reversed_inputs)
+
+
+def test_pair_missing_a_conversion_fails():
+    with pytest.raises(ta_mismatch.MismatchError):
+        ta_mismatch.pair_figures(found("ta_mismatch_pair_short.log"))
+
+
+def test_pair_missing_entirely_or_unresolved_fails():
+    with pytest.raises(ta_mismatch.MismatchError):
+        ta_mismatch.pair_figures({})
+    with pytest.raises(ta_mismatch.MismatchError):
+        ta_mismatch.pair_figures({"pair_x": [-30e-12, 30e-12], "pair_d": [-235e-12, math.nan]})
+
+
+def test_nominal_gain_is_the_searched_gain_of_the_held_code():
+    result = trim.Trim(code=22, t_c=65e-12, t_f=33e-12, target=8.1, gains={21: 8.05, 22: 8.12, 23: 8.19})
+    assert ta_mismatch.nominal_gain(result) == 8.12
+    with pytest.raises(ta_mismatch.MismatchError):
+        ta_mismatch.nominal_gain(trim.Trim(code=22, t_c=65e-12, t_f=33e-12, target=8.1, gains={21: 8.05}))
 
 
 # ------------------------------------------------------------------------------
@@ -75,6 +100,7 @@ def test_sample_deck_holds_the_code_and_keeps_mismatch(tmp_path, monkeypatch):
     assert ta_mismatch.NOMINAL not in text
     assert "let code = 27" in text
     assert "let t_c = 6.000000e-11" in text
+    assert text.count("print pair_x") == 2 and text.count("print pair_d") == 2
 
 
 @pytest.mark.parametrize("code, t_c", [(64, 60e-12), (-1, 60e-12), (27, 0.0), (27, 2e-9)])

@@ -9,6 +9,35 @@ import sys
 import klayout.db as db
 
 # ------------------------------------------------------------------------------
+# device sizes, as in circuit/ta_core.sp
+# ------------------------------------------------------------------------------
+
+# inverters: wn, wp, lenn, lenp
+INVERTERS = {
+    "trim":   (0.42, 0.84, 0.15, 0.50),
+    "input":  (0.84, 1.68, 0.15, 0.15),
+    "slow":   (1.68, 0.84, 0.60, 0.15),
+    "driver": (2.00, 4.80, 0.15, 0.18),
+    "gate1":  (1.50, 0.75, 0.50, 0.50),
+    "gate2":  (0.84, 1.68, 0.15, 0.15),
+}
+
+# latch half: w, l
+SET_P = (4.0, 0.15)
+SET_N = (3.0, 0.4)
+CROSS_P = (1.0, 0.4)
+CROSS_N = (4.0, 1.8)
+
+# trim bank: switch widths of bits 1 to 5 and MIM sides
+SWITCH_W = (0.42, 0.84, 1.68, 3.36, 6.72)
+SWITCH_L = 0.15
+BIT_SIDES = (1.0, 1.476, 2.15, 3.103, 4.45)
+HALF_W = 0.42
+HALF_SIDE = 1.0
+FIXED_SIDE = 9.13
+SLOW_SIDE = 3.35
+
+# ------------------------------------------------------------------------------
 # layers and rules
 # ------------------------------------------------------------------------------
 
@@ -19,20 +48,46 @@ LAYERS = {
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20),
     "met1_label": (68, 5), "met1_pin": (68, 16),
-    "met3_label": (70, 5), "met3_pin": (70, 16),
 }
 
-COLUMN = 0.5            # pitch of the met2 verticals
-TRACK = 0.8             # pitch of the met3 tracks
+COLUMN = 0.5            # pitch of device columns and met2 verticals
 GAP = 1.0               # between neighbouring slots
-HEAD = 0.40             # gate contact below its diffusion, clear of psdm
-MIM_GAP = 2.0           # keeps every bottom plate 1.2 um from the next
-SUPPLIES = ("vdd", "vss")
+TRACK = 0.6             # pitch of met1 tracks
+TRACKS = 7              # channel tracks
+MIM_GAP = 2.0           # capm to capm on the vss plane
+ISLAND_GAP = 2.1        # capm to a capm on its own bottom plate
+HOLE = 0.45             # vss plane around a landing island
+PLATE_HOLE = 1.1        # vss plane around a bottom-plate island
+
+# channel between the nfet row (below) and the pfet row (above)
+CHANNEL_TOP = 1.1 + TRACK * (TRACKS - 1) + 1.1
+LOW_LANDING = 0.9                       # islands of MIMs below the channel
+HIGH_LANDING = CHANNEL_TOP - 0.9        # islands of MIMs above it
+JOG = (LOW_LANDING + HIGH_LANDING) / 2  # met4 jogs between the two
+LOW_EDGE = LOW_LANDING - 1.95           # top of every lower capm
+HIGH_EDGE = HIGH_LANDING + 1.95         # bottom of every upper capm
 
 
 def snap(value):
     return round(value / 0.005) * 5
 
+
+def grid(value):
+    return math.ceil(value / COLUMN - 1e-9) * COLUMN
+
+
+def span(l):
+    """Column distance from a source or drain contact to the gate centre."""
+    return max(COLUMN, math.ceil((l / 2 + 0.14) / COLUMN - 1e-9) * COLUMN)
+
+
+def track_y(index):
+    return 1.1 + TRACK * index
+
+
+# ------------------------------------------------------------------------------
+# drawing
+# ------------------------------------------------------------------------------
 
 class Drawing:
     def __init__(self):
@@ -53,319 +108,349 @@ class Drawing:
     def region(self, layer, region):
         self.cell.shapes(self.index[layer]).insert(region)
 
-    def label(self, metal, text, x, y):
-        self.cell.shapes(self.index[metal + "_label"]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
-        self.square(metal + "_pin", x, y, 0.1)
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["met1_label"]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+        self.square("met1_pin", x, y, 0.1)
 
 
-def span(l):
-    """Column distance from a source or drain contact to the gate centre."""
-    return max(COLUMN, math.ceil((l / 2 + 0.14) / COLUMN - 1e-9) * COLUMN)
+class Fet:
+    def __init__(self, kind, w, l, x, d, left, gate, right, head="in"):
+        self.kind, self.w, self.l, self.x, self.d = kind, w, l, x, d
+        self.left, self.gate, self.right, self.head = left, gate, right, head
+
+    def mirrored(self, axis):
+        return Fet(self.kind, self.w, self.l, 2 * axis - self.x - 2 * self.d, self.d,
+                   self.right, self.gate, self.left, self.head)
+
+    def renamed(self, names):
+        return Fet(self.kind, self.w, self.l, self.x, self.d, names.get(self.left, self.left),
+                   names.get(self.gate, self.gate), names.get(self.right, self.right), self.head)
+
+
+class Mim:
+    """A MIM whose top plate lands on the met2 column at x, through a met4 tab
+    and a met3 island in the channel. A MIM with a bottom plate of its own
+    (island) lands that plate at island_x, and its top plate reaches x by a
+    met4 jog across the channel."""
+
+    def __init__(self, net, side, row, left, x, island=None, island_x=None):
+        self.net, self.side, self.row, self.left, self.x = net, side, row, left, x
+        self.island, self.island_x = island, island_x
+
+    def box(self):
+        if self.row == "low":
+            return (self.left, LOW_EDGE - self.side, self.left + self.side, LOW_EDGE)
+        return (self.left, HIGH_EDGE, self.left + self.side, HIGH_EDGE + self.side)
+
+    def mirrored(self, axis):
+        return Mim(self.net, self.side, self.row, 2 * axis - self.left - self.side, 2 * axis - self.x,
+                   self.island, None if self.island_x is None else 2 * axis - self.island_x)
+
+    def renamed(self, names):
+        return Mim(names.get(self.net, self.net), self.side, self.row, self.left, self.x,
+                   names.get(self.island, self.island), self.island_x)
 
 
 # ------------------------------------------------------------------------------
-# netlist of the drawing
+# placement
 # ------------------------------------------------------------------------------
 
-def inverter(name, a, y, wn=0.42, wp=0.84, lenn=0.15, lenp=0.15):
-    return [("n", name + "n", wn, lenn, "vss", a, y), ("p", name + "p", wp, lenp, "vdd", a, y)]
+def inverter(kind, x, a, y, n_head="in"):
+    wn, wp, lenn, lenp = INVERTERS[kind]
+    d = max(span(lenn), span(lenp))
+    return [Fet("n", wn, lenn, x, d, "vss", a, y, n_head), Fet("p", wp, lenp, x, d, "vdd", a, y)], x + 2 * d
 
 
-def nand(name, set_, other, q, mirror):
-    mid = name + "_mid"
-    slots = [[("n", name + "ns", 3.0, 0.4, mid, set_, q), ("p", name + "ps", 4.0, 0.15, "vdd", set_, q)],
-             [("n", name + "nx", 4.0, 1.8, mid, other, "vss"), ("p", name + "px", 1.0, 0.4, "vdd", other, q)]]
-    if mirror:
-        slots = [[flip(device) for device in slot] for slot in reversed(slots)]
-    return slots
+def chain(x, stages):
+    """Inverters side by side from x; stages are (kind, input, output)."""
+    fets = []
+    for kind, a, y in stages:
+        pair, right = inverter(kind, x, a, y)
+        fets += pair
+        x = grid(right) + GAP
+    return fets, x
 
 
-def flip(device):
-    kind, name, w, l, left, gate, right = device
-    return (kind, name, w, l, right, gate, left)
+def latch_half(axis, node, other, set_, mid, tag, gates):
+    """One NAND half, its load bank and its output gates, placed rightwards
+    from the latch axis. Returns fets, MIMs and the right end."""
+    fets = []
+
+    # cross pair next to the axis, then the set pair
+    x = axis + 0.5
+    d = span(CROSS_N[1])
+    fets += [Fet("n", CROSS_N[0], CROSS_N[1], x, d, mid, other, "vss"),
+             Fet("p", CROSS_P[0], CROSS_P[1], x, d, "vdd", other, node)]
+    x = grid(x + 2 * d) + GAP
+    d = max(span(SET_N[1]), span(SET_P[1]))
+    fets += [Fet("n", SET_N[0], SET_N[1], x, d, mid, set_, node),
+             Fet("p", SET_P[0], SET_P[1], x, d, "vdd", set_, node)]
+    node_column = x + 2 * d
+    free = grid(node_column) + GAP
+
+    # fixed load above the pair
+    mims = [Mim(node, FIXED_SIDE, "high", axis + 1.0, node_column)]
+    edges = {"low": axis + 1.0 - MIM_GAP, "high": axis + 1.0 + FIXED_SIDE}
+
+    # Bank switches, each under its own MIM, in whichever row takes the least
+    # width. A switch's top-plate column is its right column.
+    d = span(SWITCH_L)
+    for bit in (5, 4, 3, 2, 1):
+        side = BIT_SIDES[bit - 1]
+        column, row = min((grid(max(free + 2 * d, edges[row] + MIM_GAP + 0.3)), row) for row in ("low", "high"))
+        left = max(edges[row] + MIM_GAP, column - side + 0.3)
+        mims.append(Mim(f"{tag}_top{bit}", side, row, left, column))
+        edges[row] = left + side
+        width = SWITCH_W[bit - 1]
+        fets += [Fet("n", width, SWITCH_L, column - 2 * d, d, node, f"trim{bit}", f"{tag}_top{bit}", "out"),
+                 Fet("p", width, SWITCH_L, column - 2 * d, d, node, f"tb{bit}", f"{tag}_top{bit}", "out")]
+        free = grid(column) + GAP
+        nearest_node = column - 2 * d
+
+    # Half bit. The series MIM on its own bottom plate sits below, the other
+    # above, and the lower one's top plate jogs to the last node column.
+    upper = grid(max(free, edges["low"] + ISLAND_GAP + HALF_SIDE / 2, edges["high"] + MIM_GAP + HALF_SIDE / 2 - 2 * d))
+    lower = upper + 2 * d
+    fets += [Fet("n", HALF_W, SWITCH_L, upper, d, f"{tag}_upper", "trim0", f"{tag}_lower", "out"),
+             Fet("p", HALF_W, SWITCH_L, upper, d, f"{tag}_upper", "tb0", f"{tag}_lower", "out")]
+    mims.append(Mim(node, HALF_SIDE, "low", upper - HALF_SIDE / 2, nearest_node, f"{tag}_upper", upper))
+    mims.append(Mim(f"{tag}_lower", HALF_SIDE, "high", lower - HALF_SIDE / 2, lower))
+
+    # output gates
+    more, right = chain(grid(lower) + GAP, gates)
+    return fets + more, mims, right
 
 
-class Shifted(list):
-    """A slot whose pfet starts on its nfet's last column, which both share."""
+def shift(fets, mims, dx):
+    fets = [Fet(f.kind, f.w, f.l, f.x + dx, f.d, f.left, f.gate, f.right, f.head) for f in fets]
+    mims = [Mim(m.net, m.side, m.row, m.left + dx, m.x + dx, m.island,
+                None if m.island_x is None else m.island_x + dx) for m in mims]
+    return fets, mims
 
 
-def bank(node, tag):
-    slots = [Shifted([("n", f"{tag}hn", 0.42, 0.15, f"{tag}_upper", "trim0", f"{tag}_lower"),
-                      ("p", f"{tag}hp", 0.42, 0.15, f"{tag}_lower", "tb0", f"{tag}_upper")])]
-    for bit, width in enumerate((0.42, 0.84, 1.68, 3.36, 6.72), start=1):
-        slots.append(Shifted([("n", f"{tag}b{bit}n", width, 0.15, node, f"trim{bit}", f"{tag}_top{bit}"),
-                              ("p", f"{tag}b{bit}p", width, 0.15, f"{tag}_top{bit}", f"tb{bit}", node)]))
-    return slots
+def latch_one(x):
+    """Latch 1 from x: q1b's half mirrored on the left, q1a's on the right."""
+    left_gates = [("gate1", "q1b", "e1a"), ("gate2", "e1a", "e2a")]
+    right_gates = [("gate1", "q1a", "o1a"), ("gate2", "o1a", "o2a"), ("driver", "o2a", "out_a")]
+    fets, mims, width = latch_half(0.0, "q1b", "q1a", "set1b", "mid1b", "c1b", left_gates)
+    axis = x + grid(width)
+    left_fets, left_mims = shift([f.mirrored(0.0) for f in fets], [m.mirrored(0.0) for m in mims], axis)
+    right_fets, right_mims, right = latch_half(axis, "q1a", "q1b", "set1a", "mid1a", "c1a", right_gates)
+    return left_fets + right_fets, left_mims + right_mims, right
 
 
-def fet_slots():
-    slots = []
+def shared(x):
+    """Input, offset and slow inverters and set drivers; path b's half is
+    the mirror of path a's, about the shield."""
+    stages = [("driver", "slow_b", "set1b"), ("slow", "rb", "slow_b"), ("driver", "ia_n", "set1a"),
+              ("input", "in_a", "ia_n"), ("input", "ia_n", "ra")]
+    left, end = chain(x, stages)
+    axis = end + 1.0
+    right = [fet.mirrored(axis).renamed(MIRROR) for fet in left]
+    fets = left + right
+    mims = []
+    for fet in fets:
+        for net, column in ((fet.left, fet.x), (fet.right, fet.x + 2 * fet.d)):
+            if fet.kind == "n" and net in ("slow_a", "slow_b"):
+                mims.append(Mim(net, SLOW_SIDE, "high", column - SLOW_SIDE / 2, column))
+    return fets, mims, axis
+
+
+# latch 2 and path b, as mirrors of latch 1 and path a
+MIRROR = {"q1a": "q2b", "q1b": "q2a", "set1a": "set2b", "set1b": "set2a", "mid1a": "mid2b",
+          "mid1b": "mid2a", "o1a": "o1b", "o2a": "o2b", "out_a": "out_b", "e1a": "e1b", "e2a": "e2b",
+          "slow_b": "slow_a", "rb": "ra", "ra": "rb", "ia_n": "ib_n", "in_a": "in_b"}
+MIRROR.update({f"c1{side}_{part}": f"c2{'b' if side == 'a' else 'a'}_{part}" for side in "ab"
+               for part in ("upper", "lower", "top1", "top2", "top3", "top4", "top5")})
+
+# channel track of every net that runs along the channel
+TRACK_OF = {
+    "q1b": 0, "ra": 0, "mid1b": 1, "mid1a": 1, "rb": 1, "set1b": 2, "set1a": 3,
+    "e1a": 4, "o1a": 4, "out_a": 4, "slow_b": 4, "q1a": 5, "ia_n": 5, "o2a": 6, "e2a": 6, "in_a": 6,
+}
+TRACK_OF.update({MIRROR[net]: index for net, index in list(TRACK_OF.items()) if net in MIRROR})
+
+
+def place():
+    fets, mims = [], []
+    x = 2.0
+
+    # trim complements, gate from the bus below, output to the bus above
     for bit in range(6):
-        slots.append(inverter(f"t{bit}", f"trim{bit}", f"tb{bit}", lenp=0.5))
+        pair, right = inverter("trim", x, f"trim{bit}", f"tb{bit}", n_head="out")
+        fets += pair
+        x = grid(right) + GAP
 
-    # input, offset and slow paths side by side
-    slots.append(inverter("ia", "in_a", "ia_n", 0.84, 1.68))
-    slots.append(inverter("ib", "in_b", "ib_n", 0.84, 1.68))
-    slots.append(inverter("ra", "ia_n", "ra", 0.84, 1.68))
-    slots.append(inverter("rb", "ib_n", "rb", 0.84, 1.68))
-    slots.append(inverter("sa", "ra", "slow_a", 1.68, 0.84, 0.6, 0.15))
-    slots.append(inverter("sb", "rb", "slow_b", 1.68, 0.84, 0.6, 0.15))
+    latch_fets, latch_mims, x = latch_one(x + 1.0)
+    path_fets, path_mims, shield = shared(grid(x) + 1.0)
+    fets += latch_fets + path_fets
+    mims += latch_mims + path_mims
 
-    # set drivers
-    for name, a, y in (("d1a", "ia_n", "set1a"), ("d2a", "slow_a", "set2a"),
-                       ("d2b", "ib_n", "set2b"), ("d1b", "slow_b", "set1b")):
-        slots.append(inverter(name, a, y, 2.0, 4.8, 0.15, 0.18))
-
-    # latches, the second mirrored about the centre
-    slots += nand("l1a", "set1a", "q1b", "q1a", False)
-    slots += nand("l1b", "set1b", "q1a", "q1b", True)
-    slots += nand("l2b", "set2b", "q2a", "q2b", False)
-    slots += nand("l2a", "set2a", "q2b", "q2a", True)
-
-    # output gates and their dummies
-    for name, a, y in (("o1a", "q1a", "o1a"), ("o2a", "o1a", "o2a"), ("o3a", "o2a", "out_a"),
-                       ("e1a", "q1b", "e1a"), ("e2a", "e1a", "e2a"),
-                       ("e1b", "q2a", "e1b"), ("e2b", "e1b", "e2b"),
-                       ("o1b", "q2b", "o1b"), ("o2b", "o1b", "o2b"), ("o3b", "o2b", "out_b")):
-        if name[1] == "1":
-            slots.append(inverter(name, a, y, 1.5, 0.75, 0.5, 0.5))
-        elif name[1] == "3":
-            slots.append(inverter(name, a, y, 2.0, 4.8, 0.15, 0.18))
-        else:
-            slots.append(inverter(name, a, y, 0.84, 1.68))
-    return slots
-
-
-# Load banks in the order q1a q2b q2a q1b, so each latch's pair shares the
-# array's centre.
-BANKS = (("q1a", "c1a"), ("q2b", "c2b"), ("q2a", "c2a"), ("q1b", "c1b"))
-TRIM_SIDES = (1.0, 1.476, 2.15, 3.103, 4.45)
-FIXED_SIDE = 9.13
-SLOW_SIDE = 3.35
+    # latch 2, the mirror of latch 1 about the shield
+    fets += [f.mirrored(shield).renamed(MIRROR) for f in latch_fets]
+    mims += [m.mirrored(shield).renamed(MIRROR) for m in latch_mims]
+    return fets, mims, shield
 
 
 # ------------------------------------------------------------------------------
-# transistors
+# rows and wiring
 # ------------------------------------------------------------------------------
 
 class Rows:
-    def __init__(self, drawing, width_n, width_p):
-        self.drawing = drawing
-        self.y_n = 0.0
-        self.y_p = width_n + 2.0
-        self.top_p = self.y_p + width_p
-        self.rail_vss = (-1.5, -0.9)
-        self.rail_vdd = (self.top_p + 0.9, self.top_p + 1.5)
-        self.verticals = []     # (x, y of via1, net, kind)
-        self.pads = {}          # (kind, x) -> net with a via, or a supply
+    def __init__(self, draw, width_n, width_p):
+        self.draw = draw
+        self.rail_vss = (-width_n - 1.5, -width_n - 0.9)
+        self.rail_vdd = (CHANNEL_TOP + width_p + 0.9, CHANNEL_TOP + width_p + 1.5)
+        self.terminals = {}     # net: [(x, y)]
+        self.landings = {}      # net: [(x, y)] of via2 onto a met3 island
+        self.verticals = []
+        self.tracks = {}
 
-    def fet(self, kind, w, l, x0, d, left, gate, right):
-        draw = self.drawing
-        y0 = self.y_n if kind == "n" else self.y_p
-        xl, xg, xr = x0, x0 + d, x0 + 2 * d
+    def trim_bus(self, bit):
+        return self.rail_vss[0] - 0.45 - TRACK * bit
 
-        draw.box("diff", xl - 0.145, y0, xr + 0.145, y0 + w)
-        draw.box("nsdm" if kind == "n" else "psdm", xl - 0.27, y0 - 0.125, xr + 0.27, y0 + w + 0.125)
+    def tb_bus(self, bit):
+        return self.rail_vdd[1] + 0.45 + TRACK * (5 - bit)
 
-        # gate with its contact head below the diffusion
-        half = max(l / 2, 0.165)
-        draw.box("poly", xg - l / 2, y0 - 0.32, xg + l / 2, y0 + w + 0.13)
-        draw.box("poly", xg - half, y0 - 0.65, xg + half, y0 - 0.32)
-        draw.box("licon", xg - 0.085, y0 - 0.57, xg + 0.085, y0 - 0.40)
-        draw.box("npc", xg - 0.185, y0 - 0.67, xg + 0.185, y0 - 0.30)
-        draw.box("li", xg - 0.165, y0 - 0.65, xg + 0.165, y0 - 0.32)
-        draw.square("mcon", xg, y0 - 0.485, 0.17)
-        draw.box("met1", xg - 0.16, y0 - 0.645, xg + 0.16, y0 - 0.325)
-        self.terminal(kind, xg, y0 - 0.485, gate)
+    def level(self, net):
+        if net in TRACK_OF:
+            return track_y(TRACK_OF[net])
+        if net.startswith("trim"):
+            return self.trim_bus(int(net[4:]))
+        if net.startswith("tb"):
+            return self.tb_bus(int(net[2:]))
+        return None
 
-        # source and drain strips
+    def terminal(self, net, x, y):
+        self.terminals.setdefault(net, []).append((x, y))
+        self.draw.square("via1", x, y, 0.15)
+
+    def fet(self, fet):
+        draw = self.draw
+        w, l = fet.w, fet.l
+        xl, xg, xr = fet.x, fet.x + fet.d, fet.x + 2 * fet.d
+        bottom, top = (-w, 0.0) if fet.kind == "n" else (CHANNEL_TOP, CHANNEL_TOP + w)
+        head_below = (fet.head == "in") == (fet.kind == "p")
+
+        draw.box("diff", xl - 0.145, bottom, xr + 0.145, top)
+        draw.box("nsdm" if fet.kind == "n" else "psdm", xl - 0.27, bottom - 0.125, xr + 0.27, top + 0.125)
+
+        # gate and its contact head, offsets measured outward from the head's edge
+        edge, sign = (bottom, -1) if head_below else (top, 1)
+
+        def strip(layer, half_width, outer, inner):
+            draw.box(layer, xg - half_width, edge + sign * outer, xg + half_width, edge + sign * inner)
+
+        strip("poly", l / 2, 0.32, -(w + 0.13))
+        strip("poly", max(l / 2, 0.165), 0.65, 0.32)
+        strip("licon", 0.085, 0.57, 0.40)
+        strip("npc", 0.185, 0.67, 0.30)
+        strip("li", 0.165, 0.65, 0.32)
+        strip("met1", 0.16, 0.645, 0.325)
+        draw.square("mcon", xg, edge + sign * 0.485, 0.17)
+        self.terminal(fet.gate, xg, edge + sign * 0.485)
+
+        # source and drain strips, each reached at its channel end
         count = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
-        first = y0 + (w - (count - 1) * 0.34) / 2
+        first = bottom + (w - (count - 1) * 0.34) / 2
         contacts = [first + 0.34 * index for index in range(count)]
         vias = contacts[::2]
-        for x, net in ((xl, left), (xr, right)):
+        reach = vias[-1] if fet.kind == "n" else vias[0]
+        for x, net in ((xl, fet.left), (xr, fet.right)):
             for y in contacts:
                 draw.square("licon", x, y, 0.17)
             draw.box("li", x - 0.085, contacts[0] - 0.165, x + 0.085, contacts[-1] + 0.165)
             for y in vias:
                 draw.square("mcon", x, y, 0.17)
-            bottom, top = vias[0] - 0.185, vias[-1] + 0.185
-            draw.box("met1", x - 0.15, bottom, x + 0.15, top)
+            low, high = vias[0] - 0.185, vias[-1] + 0.185
+            draw.box("met1", x - 0.15, low, x + 0.15, high)
             if net == "vss":
-                assert kind == "n"
-                draw.box("met1", x - 0.15, self.rail_vss[1] - 0.1, x + 0.15, bottom + 0.1)
-                self.claim(kind, x, net)
+                assert fet.kind == "n"
+                draw.box("met1", x - 0.15, self.rail_vss[1] - 0.1, x + 0.15, low + 0.1)
             elif net == "vdd":
-                assert kind == "p"
-                draw.box("met1", x - 0.15, top - 0.1, x + 0.15, self.rail_vdd[0] + 0.1)
-                self.claim(kind, x, net)
+                assert fet.kind == "p"
+                draw.box("met1", x - 0.15, high - 0.1, x + 0.15, self.rail_vdd[0] + 0.1)
             else:
-                self.terminal(kind, x, vias[0], net)
-        return xr + 0.145
+                self.terminal(net, x, reach)
 
-    def claim(self, kind, x, net):
-        key = (kind, snap(x))
-        assert self.pads.get(key, net) == net, f"{kind} column {x} used by {self.pads[key]} and {net}"
-        self.pads[key] = net
+    def mim(self, mim, holes, plates):
+        draw = self.draw
+        x1, y1, x2, y2 = mim.box()
+        draw.box("capm", x1, y1, x2, y2)
+        draw.box("met4", x1, y1, x2, y2)
+        for vx, vy in via_grid(x1, y1, x2, y2):
+            draw.square("via3", vx, vy, 0.2)
+        edge = y2 if mim.row == "low" else y1
 
-    def terminal(self, kind, x, y, net):
-        self.claim(kind, x, net)
-        self.drawing.square("via1", x, y, 0.15)
-        self.verticals.append((x, y, net, kind))
+        if mim.island is None:
+            self.landing(mim.net, mim.x, edge, holes)
+            return
+
+        # own bottom plate, down to its column, and the top plate's jog
+        assert mim.row == "low"
+        plate = db.Region(db.Box(snap(x1 - 0.3), snap(y1 - 0.3), snap(x2 + 0.3), snap(y2 + 0.3)))
+        plate += db.Region(db.Box(snap(mim.island_x - 0.3), snap(y2), snap(mim.island_x + 0.3),
+                                  snap(LOW_LANDING + 0.6)))
+        plates.append(plate)
+        draw.region("met3", plate)
+        draw.square("via2", mim.island_x, LOW_LANDING, 0.2)
+        self.landings.setdefault(mim.island, []).append((mim.island_x, LOW_LANDING))
+        tab = (x1 + x2) / 2
+        draw.box("met4", tab - 0.2, y2, tab + 0.2, JOG + 0.2)
+        draw.box("met4", min(tab, mim.x) - 0.2, JOG - 0.2, max(tab, mim.x) + 0.2, JOG + 0.2)
+        self.landing(mim.net, mim.x, JOG, holes, row="high")
+
+    def landing(self, net, x, edge, holes, row=None):
+        """Met4 tab from edge to an island at the channel end of its row."""
+        draw = self.draw
+        y = LOW_LANDING if (row or ("low" if edge < LOW_LANDING else "high")) == "low" else HIGH_LANDING
+        via3 = y + 0.3 if y == LOW_LANDING else y - 0.3
+        via2 = y - 0.3 if y == LOW_LANDING else y + 0.3
+        draw.box("met4", x - 0.2, min(edge, via3 - 0.2), x + 0.2, max(edge, via3 + 0.2))
+        draw.square("via3", x, via3, 0.2)
+        draw.box("met3", x - 0.3, y - 0.6, x + 0.3, y + 0.6)
+        draw.square("via2", x, via2, 0.2)
+        holes.append((x - 0.3 - HOLE, y - 0.6 - HOLE, x + 0.3 + HOLE, y + 0.6 + HOLE))
+        self.landings.setdefault(net, []).append((x, via2))
+
+    def route(self):
+        """Met2 verticals from every terminal to its net's track or bus."""
+        for net, points in self.terminals.items():
+            level = self.level(net)
+            columns = {}
+            for x, y in points + self.landings.get(net, []):
+                columns.setdefault(snap(x), []).append(y)
+            assert level is not None or len(columns) == 1, f"{net} has no track and {len(columns)} columns"
+            for key, ys in columns.items():
+                x = key / 1000
+                ends = ys + ([level] if level is not None else [])
+                self.vertical(net, x, min(ends), max(ends))
+                if level is not None:
+                    self.draw.square("via1", x, level, 0.15)
+            if level is not None:
+                xs = [key / 1000 for key in columns]
+                low, high = min(xs) - 0.3, max(xs) + 0.3
+                self.tracks.setdefault(snap(level), []).append((low, high, net))
+                self.draw.box("met1", low, level - 0.15, high, level + 0.15)
+        for net in self.landings:
+            assert net in self.terminals, f"MIM net {net} reaches no device"
+
+    def vertical(self, net, x, low, high):
+        self.draw.box("met2", x - 0.15, low - 0.16, x + 0.15, high + 0.16)
+        self.verticals.append((x, low - 0.16, high + 0.16, net))
 
     def check(self):
-        """A pfet's vertical crosses the nfet row, so a via pad there must be its own net."""
-        for x, _y, net, kind in self.verticals:
-            if kind == "p":
-                below = self.pads.get(("n", snap(x)))
-                assert below in (None, net, "vss"), f"pfet {net} crosses nfet {below} at x = {x}"
-
-
-# ------------------------------------------------------------------------------
-# build
-# ------------------------------------------------------------------------------
-
-def build(path):
-    draw = Drawing()
-    slots = fet_slots()
-    for index, (node, tag) in enumerate(BANKS):
-        switches = bank(node, tag)
-        slots += reversed(switches) if index % 2 else switches
-
-    width_n = max(device[2] for slot in slots for device in slot if device[0] == "n")
-    width_p = max(device[2] for slot in slots for device in slot if device[0] == "p")
-    rows = Rows(draw, width_n, width_p)
-
-    x_start = 2.0
-    rows_width = place(rows, slots, x_start)
-    rows.check()
-
-    # mim positions, drawn once the channel is known
-    mims, risers = place_mims(None, x_start, 0.0)
-
-    right = max(rows_width, mims["right"]) + 2.0
-
-    # channel tracks by the left-edge method
-    points = {}
-    for x, _y, net, _kind in rows.verticals:
-        points.setdefault(net, []).append(x)
-    for x, _y, net in risers:
-        points.setdefault(net, []).append(x)
-
-    # latch nodes get the same track length
-    latch = ("q1a", "q1b", "q2a", "q2b")
-    low = min(min(points[net]) for net in latch)
-    high = max(max(points[net]) for net in latch)
-    for net in latch:
-        points[net] += [low, high]
-
-    nets = sorted(points, key=lambda net: min(points[net]))
-    tracks = []             # end x of the last net in each track
-    track_of = {}
-    for net in nets:
-        low, high = min(points[net]), max(points[net])
-        for index, end in enumerate(tracks):
-            if low > end + 1.5:
-                tracks[index] = high
-                track_of[net] = index
-                break
-        else:
-            tracks.append(high)
-            track_of[net] = len(tracks) - 1
-
-    channel_top = rows.rail_vss[0] - 1.6
-    track_y = {net: channel_top - 0.4 - TRACK * index for net, index in track_of.items()}
-    channel_bottom = channel_top - TRACK * len(tracks) - 0.4
-    mims, risers = place_mims(draw, x_start, channel_bottom - 1.5 - FIXED_SIDE)
-
-    for net in nets:
-        draw.box("met3", min(points[net]) - 0.3, track_y[net] - 0.2, max(points[net]) + 0.3, track_y[net] + 0.2)
-
-    # met2 verticals down to the tracks
-    for x, y, net, _kind in rows.verticals:
-        draw.box("met2", x - 0.15, track_y[net] - 0.2, x + 0.15, y + 0.16)
-        draw.square("via2", x, track_y[net], 0.2)
-
-    # met4 risers up to the tracks
-    for x, y, net in risers:
-        draw.box("met4", x - 0.2, y, x + 0.2, track_y[net] + 0.2)
-        draw.square("via3", x, track_y[net], 0.2)
-
-    # vss plane under the mims, its top edge the vss track
-    plane = db.Region(db.Box(snap(0.0), snap(mims["bottom"] - 2.5), snap(right), snap(channel_bottom)))
-    for hole in mims["holes"]:
-        plane -= db.Region(db.Box(*[snap(v) for v in hole]))
-    draw.region("met3", plane)
-
-    # rails, taps and vss risers
-    supplies(draw, rows, right, channel_bottom)
-
-    # ports
-    for net in ("in_a", "in_b", "out_a", "out_b") + tuple(f"trim{bit}" for bit in range(6)):
-        draw.label("met3", net, min(points[net]), track_y[net])
-    draw.label("met1", "vdd", 1.0, sum(rows.rail_vdd) / 2)
-    draw.label("met1", "vss", 1.0, sum(rows.rail_vss) / 2)
-
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    draw.layout.write(path)
-    return draw
-
-
-def place(rows, slots, x):
-    for slot in slots:
-        right = x
-        if isinstance(slot, Shifted):
-            cursor = x
-            for kind, _name, w, l, left, gate, right_net in slot:
-                right = max(right, rows.fet(kind, w, l, cursor, span(l), left, gate, right_net))
-                cursor += 2 * span(l)
-        else:
-            d = max(span(device[3]) for device in slot)
-            for kind, _name, w, l, left, gate, right_net in slot:
-                right = max(right, rows.fet(kind, w, l, x, d, left, gate, right_net))
-        x = round((right - 0.145) / COLUMN) * COLUMN + GAP
-    return x
-
-
-def place_mims(draw, x, base):
-    """Mims in one row on the vss plane, with dummies at both ends."""
-    risers, holes = [], []
-    items = [("slow_a", SLOW_SIDE, None), ("slow_b", SLOW_SIDE, None), ("dummy", FIXED_SIDE, None)]
-    for index, (node, tag) in enumerate(BANKS):
-        group = [(node, FIXED_SIDE, None)]
-        group += [(f"{tag}_top{bit}", side, None) for bit, side in enumerate(TRIM_SIDES, start=1)]
-        group += [(node, 1.0, f"{tag}_upper"), (f"{tag}_lower", 1.0, None)]
-        items += reversed(group) if index % 2 else group
-    items.append(("dummy", FIXED_SIDE, None))
-
-    for net, side, island in items:
-        side = snap(side) / 1000
-        x1, y1, x2, y2 = x, base, x + side, base + side
-        extra = 0.0
-        if net == "dummy":
-            extra = 1.0
-        else:
-            risers.append((x + side / 2, y2, net))
-        if island:
-            risers.append((x2 + 0.5, y2 + 0.3, island))
-            holes.append((x1 - 1.4, y1 - 1.4, x2 + 1.5, y2 + 1.4))
-            extra = 1.0
-        if draw:
-            draw.box("capm", x1, y1, x2, y2)
-            draw.box("met4", x1, y1, x2, y2)
-            for vx, vy in via_grid(x1, y1, x2, y2):
-                draw.square("via3", vx, vy, 0.2)
-            if net == "dummy":
-                # top plate down to the vss plane beside the capm
-                draw.box("met4", x2 - 0.1, y1, x2 + 0.7, y2)
-                draw.square("via3", x2 + 0.4, (y1 + y2) / 2, 0.2)
-            if island:
-                # bottom plate of its own, reached beside the capm
-                draw.box("met3", x1 - 0.3, y1 - 0.3, x2 + 0.8, y2 + 0.3)
-                draw.square("via3", x2 + 0.5, (y1 + y2) / 2, 0.2)
-                draw.box("met4", x2 + 0.3, (y1 + y2) / 2 - 0.2, x2 + 0.7, y2 + 0.3)
-        x = x2 + MIM_GAP + extra
-    return {"right": x, "bottom": base, "holes": holes}, risers
+        for key, spans in self.tracks.items():
+            spans.sort()
+            for (_, a2, net_a), (b1, _, net_b) in zip(spans, spans[1:]):
+                assert b1 - a2 >= 0.3 or net_a == net_b, f"met1 {net_a} and {net_b} meet at y = {key / 1000}"
+        verticals = sorted(self.verticals)
+        for index, (x, y1, y2, net) in enumerate(verticals):
+            for other in verticals[index + 1:]:
+                if other[0] - x >= 0.44:
+                    break
+                if other[3] != net and other[1] < y2 + 0.14 and y1 < other[2] + 0.14:
+                    raise AssertionError(f"met2 {net} and {other[3]} meet at x = {x}")
 
 
 def via_grid(x1, y1, x2, y2):
@@ -377,13 +462,16 @@ def via_grid(x1, y1, x2, y2):
     return [(start_x + i, start_y + j) for i in range(count_x) for j in range(count_y)]
 
 
-def supplies(draw, rows, right, channel_bottom):
-    y1, y2 = rows.rail_vss
-    draw.box("met1", 0.0, y1, right, y2)
-    draw.box("met1", 0.0, rows.rail_vdd[0], right, rows.rail_vdd[1])
+# ------------------------------------------------------------------------------
+# supplies
+# ------------------------------------------------------------------------------
+
+def supplies(draw, rows, right):
+    for low, high in (rows.rail_vss, rows.rail_vdd):
+        draw.box("met1", 0.0, low, right, high)
 
     # substrate tap under the vss rail, well tap under the vdd rail
-    for (low, high), tap, implant in ((rows.rail_vss, "ptap", "psdm"), (rows.rail_vdd, "ntap", "nsdm")):
+    for (low, high), implant in ((rows.rail_vss, "psdm"), (rows.rail_vdd, "nsdm")):
         centre = (low + high) / 2
         draw.box("tap", 0.3, centre - 0.2, right - 0.3, centre + 0.2)
         draw.box(implant, 0.175, centre - 0.325, right - 0.175, centre + 0.325)
@@ -393,14 +481,70 @@ def supplies(draw, rows, right, channel_bottom):
             draw.square("licon", x, centre, 0.17)
             draw.square("mcon", x, centre, 0.17)
             x += 1.0
-    draw.box("nwell", 0.0, rows.y_p - 1.0, right, rows.rail_vdd[1] + 0.4)
+    draw.box("nwell", 0.0, CHANNEL_TOP - 1.0, right, rows.rail_vdd[1] + 0.4)
 
-    # vss rail down to the plane at both ends
-    for x in (0.75, right - 0.75):
-        y = sum(rows.rail_vss) / 2
-        draw.square("via1", x, y, 0.15)
-        draw.box("met2", x - 0.15, channel_bottom - 0.6, x + 0.15, y + 0.16)
-        draw.square("via2", x, channel_bottom - 0.3, 0.2)
+
+def tie(draw, rows, x):
+    """Vss rail up to the met3 plane."""
+    y = sum(rows.rail_vss) / 2
+    draw.square("via1", x, y, 0.15)
+    draw.box("met2", x - 0.15, y - 0.16, x + 0.15, y + 0.76)
+    draw.square("via2", x, y + 0.5, 0.2)
+    rows.verticals.append((x, y - 0.16, y + 0.76, "vss"))
+
+
+# ------------------------------------------------------------------------------
+# build
+# ------------------------------------------------------------------------------
+
+def build(path):
+    draw = Drawing()
+    fets, mims, shield = place()
+    right = max(f.x + 2 * f.d for f in fets) + 2.0
+
+    rows = Rows(draw, max(f.w for f in fets if f.kind == "n"), max(f.w for f in fets if f.kind == "p"))
+    for fet in fets:
+        rows.fet(fet)
+    holes, plates = [], []
+    for mim in mims:
+        rows.mim(mim, holes, plates)
+    for x in (0.75, shield, right - 0.75):
+        tie(draw, rows, x)
+    rows.route()
+    rows.check()
+    supplies(draw, rows, right)
+
+    # vss plane: every MIM's bottom plate but the half bit's series one
+    boxes = [mim.box() for mim in mims]
+    bottom = min(min(b[1] for b in boxes) - 1.0, rows.trim_bus(5) - 0.5)
+    top = max(max(b[3] for b in boxes) + 1.0, rows.tb_bus(0) + 0.5)
+    plane = db.Region(db.Box(0, snap(bottom), snap(right), snap(top)))
+    for hole in holes:
+        plane -= db.Region(db.Box(*[snap(v) for v in hole]))
+    for plate in plates:
+        plane -= plate.sized(snap(PLATE_HOLE))
+    draw.region("met3", plane)
+
+    # vss shield between the latches, on met4 over the plane
+    draw.box("met4", shield - 0.5, bottom + 0.5, shield + 0.5, top - 0.5)
+    y = bottom + 1.0
+    while y < top - 1.0:
+        draw.square("via3", shield, y, 0.2)
+        y += 2.0
+
+    # ports
+    for net in ("in_a", "in_b", "out_a", "out_b"):
+        low, high, _ = next(span for span in rows.tracks[snap(rows.level(net))] if span[2] == net)
+        draw.label(net, (low + high) / 2, rows.level(net))
+    for bit in range(6):
+        low, _, _ = next(span for span in rows.tracks[snap(rows.trim_bus(bit))] if span[2] == f"trim{bit}")
+        draw.label(f"trim{bit}", low + 0.15, rows.trim_bus(bit))
+    draw.label("vdd", 1.0, sum(rows.rail_vdd) / 2)
+    draw.label("vss", 1.0, sum(rows.rail_vss) / 2)
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    draw.layout.write(path)
+    return draw, rows
 
 
 if __name__ == "__main__":

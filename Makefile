@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all build test convert transfer signoff neartap arming crossings clean
+.PHONY: all build layout test convert transfer signoff neartap arming crossings clean
 
 all: build
 
@@ -14,7 +15,7 @@ all: build
 # logic
 # ------------------------------------------------------------------------------
 
-build: build/logic/tdc_logic.vvp build/logic/tdc_logic_cells.spice
+build: build/logic/tdc_logic.vvp build/logic/tdc_logic_cells.spice layout
 
 build/logic/tdc_logic.vvp: $(RTL)
 	mkdir -p build/logic
@@ -23,6 +24,16 @@ build/logic/tdc_logic.vvp: $(RTL)
 build/logic/tdc_logic_cells.spice: $(RTL) synth/tdc_logic.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c synth/tdc_logic.tcl
+
+# ------------------------------------------------------------------------------
+# amplifier core layout
+# ------------------------------------------------------------------------------
+
+layout: build/layout/ta_core.gds
+
+build/layout/ta_core.gds: layout/ta_core.py
+	mkdir -p build/layout
+	$(KLAYOUT) layout/ta_core.py $@
 
 # ------------------------------------------------------------------------------
 # tests and benches

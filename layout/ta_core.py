@@ -518,7 +518,12 @@ def build(path):
     boxes = [mim.box() for mim in mims]
     bottom = min(min(b[1] for b in boxes) - 1.0, rows.trim_bus(5) - 0.5)
     top = max(max(b[3] for b in boxes) + 1.0, rows.tb_bus(0) + 0.5)
-    plane = db.Region(db.Box(0, snap(bottom), snap(right), snap(top)))
+    # The plane is open over the channel, to keep it off the node wiring, and
+    # joined across it at both ends and at the shield.
+    plane = db.Region(db.Box(0, snap(bottom), snap(right), snap(LOW_EDGE + 0.5)))
+    plane += db.Region(db.Box(0, snap(HIGH_EDGE - 0.5), snap(right), snap(top)))
+    for x in (0.0, shield - 0.5, right - 1.5):
+        plane += db.Region(db.Box(snap(x), snap(LOW_EDGE), snap(x + 1.5 if x != shield - 0.5 else x + 1.0), snap(HIGH_EDGE)))
     for hole in holes:
         plane -= db.Region(db.Box(*[snap(v) for v in hole]))
     for plate in plates:

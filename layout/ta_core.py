@@ -240,10 +240,12 @@ def latch_one(x):
 
 
 def shared(x):
-    """Input, offset and slow inverters and set drivers; path b's half is
-    the mirror of path a's, about the shield."""
-    stages = [("driver", "slow_b", "set1b"), ("slow", "rb", "slow_b"), ("driver", "ia_n", "set1a"),
-              ("input", "in_a", "ia_n"), ("input", "ia_n", "ra")]
+    """Input, offset and slow inverters and set drivers, path a's half the
+    mirror of path b's about the shield. Only ia_n and ib_n cross the shield,
+    because they feed both set drivers of their path alike, so their wire
+    moves the offset and not alpha."""
+    stages = [("driver", "ia_n", "set1a"), ("driver", "slow_b", "set1b"), ("slow", "rb", "slow_b"),
+              ("input", "ib_n", "rb"), ("input", "in_b", "ib_n")]
     left, end = chain(x, stages)
     axis = end + 1.0
     right = [fet.mirrored(axis).renamed(MIRROR) for fet in left]
@@ -259,16 +261,17 @@ def shared(x):
 # latch 2 and path b, as mirrors of latch 1 and path a
 MIRROR = {"q1a": "q2b", "q1b": "q2a", "set1a": "set2b", "set1b": "set2a", "mid1a": "mid2b",
           "mid1b": "mid2a", "o1a": "o1b", "o2a": "o2b", "out_a": "out_b", "e1a": "e1b", "e2a": "e2b",
-          "slow_b": "slow_a", "rb": "ra", "ra": "rb", "ia_n": "ib_n", "in_a": "in_b"}
+          "slow_b": "slow_a", "rb": "ra", "ib_n": "ia_n", "ia_n": "ib_n", "in_b": "in_a"}
 MIRROR.update({f"c1{side}_{part}": f"c2{'b' if side == 'a' else 'a'}_{part}" for side in "ab"
                for part in ("upper", "lower", "top1", "top2", "top3", "top4", "top5")})
 
 # channel track of every net that runs along the channel
 TRACK_OF = {
-    "q1b": 0, "ra": 0, "mid1b": 1, "mid1a": 1, "rb": 1, "set1b": 2, "set1a": 3,
-    "e1a": 4, "o1a": 4, "out_a": 4, "slow_b": 4, "q1a": 5, "ia_n": 5, "o2a": 6, "e2a": 6, "in_a": 6,
+    "q1b": 0, "mid1b": 1, "mid1a": 1, "rb": 1, "set1b": 2, "set1a": 3,
+    "e1a": 4, "o1a": 4, "out_a": 4, "slow_b": 4, "q1a": 5, "o2a": 6, "e2a": 6, "in_b": 6,
 }
 TRACK_OF.update({MIRROR[net]: index for net, index in list(TRACK_OF.items()) if net in MIRROR})
+TRACK_OF.update({"ia_n": 5, "ib_n": 0})
 
 
 def place():

@@ -335,8 +335,12 @@ class Rows:
         bottom, top = (-w, 0.0) if fet.kind == "n" else (CHANNEL_TOP, CHANNEL_TOP + w)
         head_below = (fet.head == "in") == (fet.kind == "p")
 
-        draw.box("diff", xl - 0.145, bottom, xr + 0.145, top)
-        draw.box("nsdm" if fet.kind == "n" else "psdm", xl - 0.27, bottom - 0.125, xr + 0.27, top + 0.125)
+        # Contacts sit at the least distance from the gate, so the junction
+        # areas are those of the schematic; each strip jogs out to its column.
+        reach_x = l / 2 + 0.14
+        strip_l, strip_r = xg - reach_x, xg + reach_x
+        draw.box("diff", strip_l - 0.145, bottom, strip_r + 0.145, top)
+        draw.box("nsdm" if fet.kind == "n" else "psdm", strip_l - 0.27, bottom - 0.125, strip_r + 0.27, top + 0.125)
 
         # gate and its contact head, offsets measured outward from the head's edge
         edge, sign = (bottom, -1) if head_below else (top, 1)
@@ -359,22 +363,25 @@ class Rows:
         contacts = [first + 0.34 * index for index in range(count)]
         vias = contacts[::2]
         reach = vias[-1] if fet.kind == "n" else vias[0]
-        for x, net in ((xl, fet.left), (xr, fet.right)):
+        for x, column, net in ((strip_l, xl, fet.left), (strip_r, xr, fet.right)):
             for y in contacts:
                 draw.square("licon", x, y, 0.17)
             draw.box("li", x - 0.085, contacts[0] - 0.165, x + 0.085, contacts[-1] + 0.165)
             for y in vias:
                 draw.square("mcon", x, y, 0.17)
             low, high = vias[0] - 0.185, vias[-1] + 0.185
-            draw.box("met1", x - 0.15, low, x + 0.15, high)
-            if net == "vss":
-                assert fet.kind == "n"
-                draw.box("met1", x - 0.15, self.rail_vss[1] - 0.1, x + 0.15, low + 0.1)
-            elif net == "vdd":
-                assert fet.kind == "p"
-                draw.box("met1", x - 0.15, high - 0.1, x + 0.15, self.rail_vdd[0] + 0.1)
+            draw.box("met1", x - 0.115, low, x + 0.115, high)
+            outward = 1 if column > xg else -1
+            if net in ("vss", "vdd"):
+                # strap to the rail from the column, clear of a gate head
+                assert net == ("vss" if fet.kind == "n" else "vdd")
+                end = vias[0] if net == "vss" else vias[-1]
+                rail = self.rail_vss[1] - 0.1 if net == "vss" else self.rail_vdd[0] + 0.1
+                draw.box("met1", x - outward * 0.115, end - 0.185, column + outward * 0.115, end + 0.185)
+                draw.box("met1", column - 0.115, rail, column + 0.115, end)
             else:
-                self.terminal(net, x, reach)
+                draw.box("met1", x - outward * 0.115, reach - 0.185, column + outward * 0.16, reach + 0.185)
+                self.terminal(net, column, reach)
 
     def mim(self, mim, holes, plates):
         draw = self.draw

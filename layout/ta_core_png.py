@@ -15,7 +15,7 @@ SHOWN = [
 ]
 
 
-def render(gds, png, width=1600, height=900):
+def render(gds, png, width=1500, height=360):
     view = lay.LayoutView()
     view.load_layout(gds, False)
     view.clear_layers()

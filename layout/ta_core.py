@@ -52,15 +52,16 @@ LAYERS = {
 
 COLUMN = 0.5            # pitch of device columns and met2 verticals
 GAP = 1.0               # between neighbouring slots
+SPREAD = 1.0            # inverter gate to strip column, against Miller coupling
 TRACK = 0.6             # pitch of met1 tracks
-TRACKS = 7              # channel tracks
+TRACKS = 6              # channel tracks
 MIM_GAP = 2.0           # capm to capm on the vss plane
 ISLAND_GAP = 2.1        # capm to a capm on its own bottom plate
 HOLE = 0.45             # vss plane around a landing island
 PLATE_HOLE = 1.1        # vss plane around a bottom-plate island
 
 # channel between the nfet row (below) and the pfet row (above)
-CHANNEL_TOP = 1.1 + TRACK * (TRACKS - 1) + 1.1
+CHANNEL_TOP = 0.95 + TRACK * (TRACKS - 1) + 0.95
 LOW_LANDING = 0.9                       # islands of MIMs below the channel
 HIGH_LANDING = CHANNEL_TOP - 0.9        # islands of MIMs above it
 JOG = (LOW_LANDING + HIGH_LANDING) / 2  # met4 jogs between the two
@@ -82,7 +83,7 @@ def span(l):
 
 
 def track_y(index):
-    return 1.1 + TRACK * index
+    return 0.95 + TRACK * index
 
 
 # ------------------------------------------------------------------------------
@@ -157,7 +158,7 @@ class Mim:
 
 def inverter(kind, x, a, y, n_head="in"):
     wn, wp, lenn, lenp = INVERTERS[kind]
-    d = max(span(lenn), span(lenp))
+    d = max(span(lenn), span(lenp), SPREAD)
     return [Fet("n", wn, lenn, x, d, "vss", a, y, n_head), Fet("p", wp, lenp, x, d, "vdd", a, y)], x + 2 * d
 
 
@@ -268,7 +269,7 @@ MIRROR.update({f"c1{side}_{part}": f"c2{'b' if side == 'a' else 'a'}_{part}" for
 # channel track of every net that runs along the channel
 TRACK_OF = {
     "q1b": 0, "mid1b": 1, "mid1a": 1, "rb": 1, "set1b": 2, "set1a": 3,
-    "e1a": 4, "o1a": 4, "out_a": 4, "slow_b": 4, "q1a": 5, "o2a": 6, "e2a": 6, "in_b": 6,
+    "e1a": 4, "o1a": 4, "out_a": 4, "slow_b": 4, "in_b": 4, "q1a": 5, "o2a": 0,
 }
 TRACK_OF.update({MIRROR[net]: index for net, index in list(TRACK_OF.items()) if net in MIRROR})
 TRACK_OF.update({"ia_n": 5, "ib_n": 0})

@@ -230,13 +230,15 @@ def shift(fets, mims, dx):
 
 
 def latch_one(x):
-    """Latch 1 from x: q1b's half mirrored on the left, q1a's on the right."""
-    left_gates = [("gate1", "q1b", "e1a"), ("gate2", "e1a", "e2a")]
-    right_gates = [("gate1", "q1a", "o1a"), ("gate2", "o1a", "o2a"), ("driver", "o2a", "out_a")]
-    fets, mims, width = latch_half(0.0, "q1b", "q1a", "set1b", "mid1b", "c1b", left_gates)
+    """Latch 1 from x: q1a's half mirrored on the left, q1b's on the right.
+    set1b, from the slow path, has the shorter way from its driver, which
+    takes wire load off alpha."""
+    winner_gates = [("gate1", "q1a", "o1a"), ("gate2", "o1a", "o2a"), ("driver", "o2a", "out_a")]
+    loser_gates = [("gate1", "q1b", "e1a"), ("gate2", "e1a", "e2a")]
+    fets, mims, width = latch_half(0.0, "q1a", "q1b", "set1a", "mid1a", "c1a", winner_gates)
     axis = x + grid(width)
     left_fets, left_mims = shift([f.mirrored(0.0) for f in fets], [m.mirrored(0.0) for m in mims], axis)
-    right_fets, right_mims, right = latch_half(axis, "q1a", "q1b", "set1a", "mid1a", "c1a", right_gates)
+    right_fets, right_mims, right = latch_half(axis, "q1b", "q1a", "set1b", "mid1b", "c1b", loser_gates)
     return left_fets + right_fets, left_mims + right_mims, right
 
 
@@ -268,8 +270,8 @@ MIRROR.update({f"c1{side}_{part}": f"c2{'b' if side == 'a' else 'a'}_{part}" for
 
 # channel track of every net that runs along the channel
 TRACK_OF = {
-    "q1b": 0, "mid1b": 1, "mid1a": 1, "rb": 1, "set1b": 2, "set1a": 3,
-    "e1a": 4, "o1a": 4, "out_a": 4, "slow_b": 4, "in_b": 4, "q1a": 5, "o2a": 0,
+    "q1b": 0, "mid1b": 1, "mid1a": 1, "rb": 1, "set1b": 2, "set1a": 3, "slow_b": 3,
+    "e1a": 4, "o1a": 4, "out_a": 4, "in_b": 4, "q1a": 5, "o2a": 0,
 }
 TRACK_OF.update({MIRROR[net]: index for net, index in list(TRACK_OF.items()) if net in MIRROR})
 TRACK_OF.update({"ia_n": 5, "ib_n": 0})

@@ -183,7 +183,7 @@ def latch_half(axis, node, other, set_, mid, tag, gates):
     fets += [Fet("n", CROSS_N[0], CROSS_N[1], x, d, mid, other, "vss"),
              Fet("p", CROSS_P[0], CROSS_P[1], x, d, "vdd", other, node)]
     x = grid(x + 2 * d) + GAP
-    d = max(span(SET_N[1]), span(SET_P[1]))
+    d = max(span(SET_N[1]), span(SET_P[1]), SPREAD)
     fets += [Fet("n", SET_N[0], SET_N[1], x, d, mid, set_, node),
              Fet("p", SET_P[0], SET_P[1], x, d, "vdd", set_, node)]
     node_column = x + 2 * d
@@ -230,15 +230,13 @@ def shift(fets, mims, dx):
 
 
 def latch_one(x):
-    """Latch 1 from x: q1a's half mirrored on the left, q1b's on the right.
-    set1b, from the slow path, has the shorter way from its driver, which
-    takes wire load off alpha."""
+    """Latch 1 from x: q1b's half mirrored on the left, q1a's on the right."""
     winner_gates = [("gate1", "q1a", "o1a"), ("gate2", "o1a", "o2a"), ("driver", "o2a", "out_a")]
     loser_gates = [("gate1", "q1b", "e1a"), ("gate2", "e1a", "e2a")]
-    fets, mims, width = latch_half(0.0, "q1a", "q1b", "set1a", "mid1a", "c1a", winner_gates)
+    fets, mims, width = latch_half(0.0, "q1b", "q1a", "set1b", "mid1b", "c1b", loser_gates)
     axis = x + grid(width)
     left_fets, left_mims = shift([f.mirrored(0.0) for f in fets], [m.mirrored(0.0) for m in mims], axis)
-    right_fets, right_mims, right = latch_half(axis, "q1b", "q1a", "set1b", "mid1b", "c1b", loser_gates)
+    right_fets, right_mims, right = latch_half(axis, "q1a", "q1b", "set1a", "mid1a", "c1a", winner_gates)
     return left_fets + right_fets, left_mims + right_mims, right
 
 

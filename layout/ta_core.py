@@ -274,6 +274,10 @@ TRACK_OF = {
 TRACK_OF.update({MIRROR[net]: index for net, index in list(TRACK_OF.items()) if net in MIRROR})
 TRACK_OF.update({"ia_n": 5, "ib_n": 0})
 
+# The fast set line of each latch runs as far as the slow one, so both
+# drivers see the same wire.
+MATCHED = {"set1a": ("set1b", "left"), "set2b": ("set2a", "right")}
+
 
 def place():
     fets, mims = [], []
@@ -426,6 +430,10 @@ class Rows:
 
     def route(self):
         """Met2 verticals from every terminal to its net's track or bus."""
+        reach = {}
+        for net, points in self.terminals.items():
+            xs = [x for x, _ in points + self.landings.get(net, [])]
+            reach[net] = (min(xs), max(xs))
         for net, points in self.terminals.items():
             level = self.level(net)
             columns = {}
@@ -440,6 +448,9 @@ class Rows:
                     self.draw.square("via1", x, level, 0.15)
             if level is not None:
                 xs = [key / 1000 for key in columns]
+                if net in MATCHED:
+                    other, end = MATCHED[net]
+                    xs.append(reach[other][0 if end == "left" else 1])
                 low, high = min(xs) - 0.3, max(xs) + 0.3
                 self.tracks.setdefault(snap(level), []).append((low, high, net))
                 self.draw.box("met1", low, level - 0.15, high, level + 0.15)

@@ -482,3 +482,54 @@ coarse boundary. At ss, 1.98 V and -20 C the code is 58, five codes from the
 end. The case stands in signoff/pending; the bank needs about 3 % more range
 at its low end, or the amplifier's gain a smaller swing with temperature at
 low supply.
+
+13. Amplifier layout
+====================
+
+Figures in this section come from `signoff sim signoff/ta_core.toml ta`
+on the extracted core (Magic, capacitance only), with the stage chains as
+schematics, and from that configuration's pex netlist.
+
+1. The first drawing placed every device in one row and every net on packed
+   channel tracks. Each latch node carried about 100 fF of track, q1b ran
+   beside q2b with 18.5 fF between them, and ta_gain was 25.9 % at ss_cold.
+   The core is now two mirrored latch blocks with their MIMs above their
+   devices and a vss shield between them (layout/README).
+
+2. A vss plane over the whole core put 36 fF of wiring on each latch node,
+   about 5 fF of it from the met1 tracks and met2 columns under the plane.
+   The plane is open over the channel and joined across it at both ends
+   and at the shield, which gave 31 fF.
+
+3. Magic refused a MIM 1.1 um from the bottom plate of another net (capm.11
+   needs 1.34 um) and met3 islands 0.35 um from the plane (met3.3d needs
+   0.4 um beside wide met3). Islands keep 0.45 um from the plane, and the
+   half bit's own bottom plate 1.1 um.
+
+4. With ra and rb crossing the shield, ra carried 6.2 fF and alpha rose from
+   175 ps on the schematic to 233 ps (3.58 t_c) at tt, and the trim search
+   at ss_cold ended on code 63 (gain 7.63 against a target of 8.36). Only
+   ia_n and ib_n cross the shield now, because each feeds both set drivers
+   of its path, so its wire moves the offset and not alpha.
+
+5. Contacts drawn on the 0.5 um column grid gave drain areas of 0.57 w
+   against the schematic's 0.29 w. Contacts now sit at the least distance
+   from the gate and each strip jogs on met1 to its column. The gain at a
+   given code barely moved (alpha 245 ps, code 44 at tt).
+
+6. The wire of the offset paths is what raises alpha. With every wire
+   capacitor of ra, rb, slow_a, slow_b, ia_n, ib_n and the set lines taken
+   out of the extracted netlist by hand, the search at tt ended on code 0
+   (gain 8.22 against 8.20), so those wires cost about 20 % of alpha. Six
+   channel tracks and inverter strips one column (1.0 um) from their gates
+   raised the gain at code 63 at ss_cold to 8.27, still short of 8.36.
+
+7. Moving each latch's loser half next to the set drivers, so that the slow
+   set line became the shorter, cut the gain by about 4 % at tt (code 63,
+   gain 7.92): the slow set line then ran beside its own latch node. The
+   halves were put back.
+
+8. The slow set line of each latch was about 2 fF heavier than the fast one,
+   because it runs to the far NAND half. The fast line now runs as far along
+   its track as the slow one, which brought alpha to 237 ps at tt and the
+   ss_cold search to code 62 with a gain error of 1.95 %.

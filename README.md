@@ -25,9 +25,11 @@ arbiters, and logic on sky130_fd_sc_hd encodes and combines both codes.
 
 The figures below come from schematic simulations at tt (1.8 V, 27 C) unless
 a corner is given, made by the benches named, as the final CI run's `signoff
-run` made them. The amplifier core is drawn (layout/), but its extraction does
-not hold the gain row yet, so no figure below comes from a layout, and the
-real-number model is not built, so none comes from a model.
+run` made them before the amplifier core was drawn. The amplifier's own rows
+come from its extracted layout (layout/README), by `signoff run
+signoff/ta_core.toml`. Every bench of signoff/tdc.toml that uses ta_core now
+simulates that extraction, so the other figures will move in the next CI run.
+The real-number model is not built, so no figure comes from a model.
 
 | figure | value | limit | bench and corner |
 |---|---|---|---|
@@ -37,8 +39,9 @@ real-number model is not built, so none comes from a model.
 | codes per coarse step | 15.96 (15.93 to 16.38) | 16 when trimmed | transfer, every corner |
 | residue offset at the amplifier inputs | 1.52 LSB (-0.08 to 3.28) | within +-4 LSB | residue, every corner |
 | lowest level of stop_residue | -75 mV (worst -89 mV at ss_cold) | at least -100 mV | residue, every corner |
-| amplifier gain error over +-0.6 t_c | 3.28 % (worst 3.94 % at ss_cold) | at most 5 %, on the extracted layout (pending) | ta, every corner |
-| amplifier alpha, tau, gain, trim code | 175 ps (2.68 t_c), 706 ps, 8.18, 22 | | ta, tt |
+| amplifier gain error over +-0.6 t_c, extracted core | 1.92 % (worst 2.88 % at ff_cold) | at most 5 % | ta, every corner |
+| amplifier alpha, tau, gain, trim code, extracted core | 237 ps (3.63 t_c), 965 ps, 8.20, 37 | | ta, tt |
+| amplifier gain error, schematic core | 3.28 % (worst 3.94 % at ss_cold) | | ta, every corner |
 | wake-up from pd to the first valid code | 78.2 ns (78.2 to 78.3) | at most 100 ns | wakeup, every corner |
 | power-down current | 0.96 uA (worst 1.74 uA at ff_hot) | at most 5 uA | power, every corner |
 | supply current at 32 MHz | 399.6 uA | at most 400 uA | power, tt |
@@ -103,8 +106,8 @@ and doc/design_review.rst: `make neartap` (the stop stepped across one coarse
 tap), `make arming` (a 2.4 GHz stop stepped by 0.1 ps across the arming
 point at tt and ss_cold, logic in the loop; it fails today) and `make
 crossings` (each block's shortest bench at the crossings of supply,
-temperature and passives). The amplifier core's layout is drawn by
-`$PYTHON_EXE layout/ta_core.py`, which writes build/layout/ta_core.gds.
+temperature and passives). The amplifier core's layout is drawn by `make
+layout` (part of `make build`), which writes build/layout/ta_core.gds.
 
 The tests (Python measurement scripts, Icarus logic benches, the synthesised
 logic in ngspice):
@@ -114,10 +117,12 @@ python3 -m pip install pytest numpy && make test
 ```
 
 Sign-off is made by the machine's `signoff` command, which this project needs
-and does not contain: `signoff run signoff/tdc.toml`. Only its last line,
-SIGNOFF PASS, is signed off. Items not yet met are listed in signoff/pending,
-which CI prints. CI (`.ci/run`) builds the logic, runs the tests and then
-`signoff run` on every configuration in signoff/.
+and does not contain: `signoff run signoff/tdc.toml` for the converter and
+`signoff run signoff/ta_core.toml` for the drawn amplifier core. Only its last
+line, SIGNOFF PASS, is signed off. Items not yet met are listed in
+signoff/pending, which CI prints. CI (`.ci/run`) builds the logic and the
+layout, runs the tests and then `signoff run` on every configuration in
+signoff/.
 
 Every package that the specification names is served on this machine
 (ngspice with d_cosim, Icarus Verilog, Yosys, OpenROAD, KLayout with its

@@ -533,3 +533,9 @@ schematics, and from that configuration's pex netlist.
    because it runs to the far NAND half. The fast line now runs as far along
    its track as the slow one, which brought alpha to 237 ps at tt and the
    ss_cold search to code 62 with a gain error of 1.95 %.
+
+9. The first analog configuration listed the stage chains, arbiters and tree
+   as cells with no layout, so that the ta bench's netlist held them. signoff
+   then judged ta_gain as met on the schematic only and failed the row. The
+   configuration now takes those schematics as included subcircuits and lists
+   ta_core alone.

@@ -78,7 +78,7 @@ def grid(value):
 
 
 def span(l):
-    """Column distance from a source or drain contact to the gate centre."""
+    """Distance from a source or drain column to the gate centre."""
     return max(COLUMN, math.ceil((l / 2 + 0.14) / COLUMN - 1e-9) * COLUMN)
 
 
@@ -259,7 +259,7 @@ def shared(x):
     return fets, mims, axis
 
 
-# latch 2 and path b, as mirrors of latch 1 and path a
+# latch 2 and path a's half, as mirrors of latch 1 and path b's half
 MIRROR = {"q1a": "q2b", "q1b": "q2a", "set1a": "set2b", "set1b": "set2a", "mid1a": "mid2b",
           "mid1b": "mid2a", "o1a": "o1b", "o2a": "o2b", "out_a": "out_b", "e1a": "e1b", "e2a": "e2b",
           "slow_b": "slow_a", "rb": "ra", "ib_n": "ia_n", "ia_n": "ib_n", "in_b": "in_a"}

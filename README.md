@@ -83,6 +83,14 @@ start two ngspice runs at once, so their CPU time is up to twice the figure.
 | arbiter | 65 | 61 | 58 | 65 | 59 | 600 |
 | stage | 11 | 12 | 11 | 11 | 11 | 1800 |
 
+The amplifier core's configuration was run apart from that CI run, on this
+machine while other simulations shared it: `signoff run -j 2
+signoff/ta_core.toml` took 530 s of wall time and 889 s of user time, and its
+ta bench took 164 to 189 s at each corner on the extracted core. The ta bench
+of signoff/tdc.toml simulates the same extraction at the same five corners,
+and at tt it took 161 s of CPU time on the extraction against 148 s on the
+schematic core, in runs made minutes apart.
+
 | bench, 8 samples at tt | each sample | time-out |
 |---|---|---|
 | ta_mismatch | 133 to 162 | 1200 |

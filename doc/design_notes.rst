@@ -488,7 +488,8 @@ low supply.
 
 Figures in this section come from `signoff sim signoff/ta_core.toml ta`
 on the extracted core (Magic, capacitance only), with the stage chains as
-schematics, and from that configuration's pex netlist.
+schematics, and from that configuration's pex netlist, except where a run by
+hand is named.
 
 1. The first drawing placed every device in one row and every net on packed
    channel tracks. Each latch node carried about 100 fF of track, q1b ran
@@ -519,15 +520,16 @@ schematics, and from that configuration's pex netlist.
 
 6. The wire of the offset paths is what raises alpha. With every wire
    capacitor of ra, rb, slow_a, slow_b, ia_n, ib_n and the set lines taken
-   out of the extracted netlist by hand, the search at tt ended on code 0
+   out of the extracted netlist, a run of `python3 -m tdc.ta` by hand on
+   that netlist at tt ended its search on code 0
    (gain 8.22 against 8.20), so those wires cost about 20 % of alpha. Six
    channel tracks and inverter strips one column (1.0 um) from their gates
    raised the gain at code 63 at ss_cold to 8.27, still short of 8.36.
 
 7. Moving each latch's loser half next to the set drivers, so that the slow
    set line became the shorter, cut the gain by about 4 % at tt (code 63,
-   gain 7.92): the slow set line then ran beside its own latch node. The
-   halves were put back.
+   gain 7.92). In that drawing the slow set line coupled 1.94 fF to its own
+   latch node, against 1.02 fF before. The halves were put back.
 
 8. The slow set line of each latch was about 2 fF heavier than the fast one,
    because it runs to the far NAND half. The fast line now runs as far along

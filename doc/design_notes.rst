@@ -541,3 +541,13 @@ hand is named.
    then judged ta_gain as met on the schematic only and failed the row. The
    configuration now takes those schematics as included subcircuits and lists
    ta_core alone.
+
+10. With the extracted core in the converter the supply current at tt is
+    418.0 uA against the 400 uA limit (`signoff sim signoff/tdc.toml power
+    --corner tt`), and the amplifier draws 92.8 uA against 75.6 uA on the
+    schematic. The trim code rose from 24 to 37 to hold the gain against the
+    larger alpha, and each latch node carries 33 fF of wire, so every
+    conversion recharges about 50 fF more on each winning node. The latch
+    node wire of the plan (about 5 fF) and offset-path wire light enough to
+    keep alpha near 175 ps are what would win the current back. The row
+    stands in signoff/pending.

@@ -45,6 +45,7 @@ The real-number model is not built, so no figure comes from a model.
 | wake-up from pd to the first valid code | 78.2 ns (78.2 to 78.3) | at most 100 ns | wakeup, every corner |
 | power-down current | 0.96 uA (worst 1.74 uA at ff_hot) | at most 5 uA | power, every corner |
 | supply current at 32 MHz | 399.6 uA | at most 400 uA | power, tt |
+| supply current at 32 MHz, extracted core | 418.0 uA, of which the amplifier 92.8 uA (unmet) | at most 400 uA | power, tt, `signoff sim signoff/tdc.toml power --corner tt` |
 | arbiter miss rate | 1.2e-15 (worst 1.2e-14 at ff_hot) | at most 1e-12 | arbiter, every corner |
 | coarse stage deviation, worst of 12 | 0.38 LSB, worst of 8 samples | at most 0.45 LSB | mismatch, 8 samples at tt |
 | coarse and fine arbiter offset sigma | 0.02 ps and 2.0 ps (fine unmet) | 1 ps and 1.3 ps | mismatch, 8 samples at tt |

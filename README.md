@@ -149,6 +149,6 @@ The files are laid out as the table shows.
 | benches/ | plain ngspice decks |
 | tdc/ | Python command benches and measurement scripts |
 | tests/ | pytest tests, Icarus benches, planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (converter and amplifier core), locked limits and the pending list |
 | layout/ | klayout.db script of the amplifier core and its picture |
 | doc/ | design as built, design notes and design review |

@@ -160,6 +160,114 @@ bench on a copy of the tree holding the trial, not from a CI run.
    decides after both inputs are fully on, where 30 mV is a few percent of
    the drive.
 
+The one-level selector of item 8 was then rebuilt with the review's
+findings fixed (design review, section 7) and run in the converter with
+the front of that time. Items 10 to 18 were met on the way. It was not
+taken: it drew about as much current as the buffered tree, and with it
+the arbiter miss rate and the residue offset missed rows that the tree
+meets (items 15, 16 and 18). Its figures come from `signoff sim` runs on a
+copy of the tree holding it.
+
+10. A tree bench sample of the selector took about 6 minutes, against about
+   2 for the buffered tree, because the dummy bus carried eleven whole paths
+   (decode, gate and driver) to copy the main bus's load. An unselected path
+   shows the bus only its driver, so the dummy's off paths are now drivers
+   alone, and a sample takes about 4 minutes.
+
+11. The first cut of the fixed selector (tap nfet 1.26 um in a NAND3 on 4 um
+    sf and decode nfets, output pfet 5.04/0.27, 2.25 times the area of the
+    trial's at the same W/L, bus pull-down 9/0.15, bus wire of minimum
+    width) gave worst path offsets of 0.52 to 1.13 LSB over 8 samples at tt
+    (tree bench, run by signoff sim) and 22.2 uA. A nominal run read the
+    stages of path 0: tap to gate 36 ps, gate to driver 70 ps, driver to bus
+    45 ps, bus wire 3.5 ps against 0.3 ps for the middle paths, root 49 ps.
+    The longer output pfet had made its stage the slowest, and the wire
+    bowed the end paths about 3 ps late. Fix: output pfet 6.72/0.18 and a
+    bus 0.56 um wide (about 2 ohm a segment).
+
+12. With those two changes the tree bench gave 0.37 to 0.75 LSB over the
+    8 samples (6 of 8 above 0.45) with 162 ps of path delay and 22.6 uA.
+    The spread of the 12 offsets within a sample stayed near 1.5 ps. By
+    the review's split scaled to these sizes, the 1.26 um tap nfet, now
+    under a gate load twice the trial's and in a three-high stack, had
+    become the largest term. Fix: tap nfet 2.52 um on 6 um sf and decode
+    nfets.
+
+13. With the 2.52 um tap nfet the tree bench gave 0.18 to 0.47 LSB over the
+    8 samples, with sample 1 alone above 0.45 (0.471 LSB, path 0 2.0 ps
+    from the mean), 146 ps of path delay, 23.4 uA and t_c 68.0 to 68.5 ps
+    against 66.1 to 66.7 ps with the 1.26 um nfet. The same sample and path
+    were the worst in all three sizings (5.2, 4.0 and 2.0 ps), falling with
+    the tap nfet's area. This is the third recorded attempt, so
+    tree_path_mismatch stays pending with 0.47 LSB as its best figure, and
+    the per-step offsets are left to the logic's correction.
+
+14. The arbiter bench's decode delay was first read from the timing deck's
+    arbiters, whose hold latches are cleared only by the front's clear, so
+    a latch could start set from the operating point and its c never rose
+    (ff_hot: the measure found no trigger). The decode is now driven by an
+    arbiter of its own that a clear pulse resets at the start.
+
+15. With the decode built from two NAND2 gates and a NOR2 on c and cb, the
+    arbiter bench put the miss rate at 1.4e-11 at tt and 9.3e-11 to
+    3.1e-10 at the other corners, against 1e-12. The decode took 214 ps at
+    tt and 323 ps at ss_cold from cb, and cb itself falls about 160 ps
+    after c, a stage of the hold latch later. A late c of tap j+1 must
+    deselect path j through that cb. Fix: the next tap's c enters each
+    decode directly, on a 1.68 um nfet of a NOR3 after the two NAND2 gates,
+    and the bench counts the deselect from c plus one coarse step, or the
+    select of path j+1, whichever is later. The deselect then took 72 ps at
+    tt, but the select through the NAND2 and the NOR3's series pfets took
+    234 ps at tt and 375 ps at ss_cold, and the miss rate read 1.0e-11 at
+    tt, 4.7e-11 at ss_cold and 1.5e-11 at ss_hot. The NAND2 nfets were made
+    1.26 um and the NOR3 pfets 4.2 um for a faster select, which took it to
+    185 ps at tt and 298 ps at ss_cold, and the miss rate to 1.2e-12 at tt,
+    3.9e-12 at ss_cold and 2.9e-11 at ff_hot (ss_hot and ff_cold were not
+    rerun). A select in one stage, which needs the
+    arbiter's early complement of c, or a longer W2, is still to be made.
+
+16. The residue offset moved about 2.2 LSB up with the selector: 3.69 LSB
+    at tt (tap 5), 2.06 at ss_cold, 5.03 at ss_hot, 2.64 at ff_cold and
+    4.55 at ff_hot (residue bench, signoff sim; tt, ss_cold and ss_hot with
+    the first decode of item 15, ff_cold and ff_hot with its NOR3),
+    against 1.52 LSB at tt and -0.08 to 3.28 with the buffered tree. The
+    front's W2 trim (the 0.2 um entry inverter of the start side, section 8
+    item 7) was set for the tree's balance of path and dummy, and ss_hot and
+    ff_hot now miss the +-4 LSB row. The tree bench puts the selector's path 0.6 ps
+    ahead of its dummy on average, so the shift comes from the converter's
+    own loads, which were not isolated. The fix, a longer entry inverter in
+    the front (about 0.23 um by the slope of item 7), was not made, because
+    the front was being rebuilt at the same time.
+
+17. With the trial selector the first conversions after reset read one
+    coarse step high at ss_cold and ss_hot (section 8, item 11). With the
+    selector as built and the committed front the transfer bench gave 13
+    and 25 for the first two conversions at ss_cold (-6.7 and 63.0 ps, on
+    the line of the rest, fit error 2.875 LSB) and 11 and 23 at ss_hot
+    (-7.1 and 62.7 ps, fit error 1.255 LSB), where the trial had read 24
+    and 40 (signoff sim transfer at each corner, schematic). The cause was
+    first put on the bus state after reset: in the trial each pull-up was
+    gated by sf and the decode together, so no path held the bus until an
+    sf rose. The residue bench does not confirm it. Run by hand at ss_cold
+    on a copy holding the trial selector, and on a copy of the selector as
+    built without its clear pfet, residue_a stayed below 0.1 mV from the
+    end of each clear to the next edge, from reset and from tap 11 down to
+    tap 3, and both converted normally (note that this bench releases sleep
+    from the start, unlike the transfer). The other difference found is
+    the trial's enable, which put sf at the top of a five-high stack and
+    rose up to 408 ps after it at ss_cold; the selector takes sf straight
+    into its NAND3. Which of the two made the step was not isolated.
+
+18. The power bench at tt with the selector (trim code 17) gave 401.4 uA,
+    past the 400 uA limit (399.6 uA with the tree). The selector drew 38.4
+    uA against 41.1 uA for the tree, not the 16 uA of the trial, and the
+    coarse arbiters 40.0 uA against 35.8 uA. The decode walks up the paths
+    as the arbiters resolve and back down at the clear, and the decodes,
+    their 6 um nfets in the input gates and the wide NOR3 pfets of item 15
+    toggle at each step. Not fixed: a decode that changes only once a
+    conversion, or smaller decode and sf nfets, is the way back under the
+    limit.
+
 5. Logic
 ========
 
@@ -332,6 +440,139 @@ bench on a copy of the tree holding the trial, not from a CI run.
     40, one coarse step above their place. The committed front with the
     selector showed the same step at ss_cold. Its cause is not found, so
     none of these changes is taken yet.
+
+A stop capture that decides on the DCO's falling edge, half a period ahead
+of the edge that it takes, with a late-capture flag and a start delay, was
+built and run in the converter (items 12 to 23). It was not taken, because
+with it the supply current at tt rose past its limit (item 23). Its figures
+come from `signoff sim` runs on a copy of the tree holding it.
+
+12. The capture decides on the DCO's falling edge (design review, section 9).
+    A first flop of the three-latch kind (six NANDs) had to pass three gates
+    in each DCO high phase after its clock fell, and at tt its D path
+    settled only as the next falling edge arrived, so every taken edge came
+    late. Because ref stays high for the whole window, the master and the
+    slave only need to set, so each is now a set-only NAND latch cleared by
+    the clear, with two gates from clock to take.
+
+13. Minimum inverters from s0 to s, loaded by the flop's clock inputs, made
+    90 ps edges and a runt of the DCO's 200 ps high phase at ss_hot. They
+    are 1.0/2.0 and 1.68/3.36 now. They toggle only while the window is
+    open, about one nanosecond a period.
+
+14. The late mutex first read every taken edge as late. Its filter loaded q1
+    with gates and q2 with a source, an offset of several ps; it is mirrored
+    now. The copy's pulse then released too slowly to let the mutex recover
+    within the DCO low phase, so the copy won at ss_hot and ss_cold (a
+    403.2 ps DCO at ss_cold, and lone stops armed 120 ps ahead). Fix: a
+    3.36 um release pfet on the copy gate and 1.68 um pfets in the mutex.
+    Wider pfets on the stop set gate itself loaded stop_set_n so much that
+    the stop latch no longer flipped within a DCO high phase at ss_hot, so it
+    keeps its 0.42 um pfets. With 0.3 fF on the copy's input the copy reaches
+    the mutex 3.4 to 6.5 ps after the taken edge at ss_cold and 7.2 ps at tt
+    (front alone, 4 DCO phases), about one LSB.
+
+15. A start delay of inverters could not place the window inside the line at
+    both ff_cold and ss_hot. The window starts at the DCO's fixed low phase
+    plus the decision delay, while the line scales with the corner. On the
+    front alone the window start less tap 0 (at the stop pin) was 200 ps at
+    ff_cold, 142 ps at tt and 84 ps at ss_hot with inverters only, and the
+    line must hold the 417 ps window in 551 ps at ff_cold. Most of the start
+    delay was then made a res_high_po resistor (0.35 x 11 um) into a 4 x 4 um
+    MIM, and the decision chain given twelve inverters. The kit keeps
+    passives nominal at its transistor corners, which the front-alone bench
+    used, but the sign-off corners take high passives at ss and low ones at
+    ff. In the converter at ss_cold tap 0 therefore came 146 ps later than
+    on the bench, and the window started 35 ps below tap 0 (transfer,
+    ss_cold). With every delay scaling, the window start less tap 0 is the
+    DCO low phase (217 ps) plus k Y, where k is the corner's delay factor
+    (0.74 at ff_cold, 1.4 at ss_cold) and Y the decision and stop path less
+    the start path at tt. It must lie between 15 ps and the range less the
+    window less 15 ps at every corner, which leaves Y between about -144 and
+    -132 ps. The transfer runs gave Y near -175 ps at tt and -180 ps at
+    ss_cold.
+
+16. The front-alone deck stopped with a time step too small on the stop
+    source's branch at a later edge of ref, with a maximum step of 10 ps. A
+    maximum of 20 ps (or 5 ps) runs. The window and arming decks use 20 ps.
+
+17. Lone stops first armed on a fall 120 ps ahead of them and were all
+    flagged late, see item 14. A lone stop is now one DCO cycle ahead of
+    its edge, so it is taken from a on, like a running DCO's edge.
+
+18. `make arming` was rewritten for the new decision point: the front alone
+    brackets the window start a and bisects it to 0.2 ps, then the whole
+    converter with the logic in the loop converts a running 2.4 GHz DCO
+    whose edge steps by 0.1 ps over a +-3 ps. At tt the front alone put a at
+    582.4 ps (stop latency 448.6 ps). The converter run was stopped after 4
+    of its 8 runs for lack of time: the 2 references and the 30 points from
+    a - 3.0 to a - 0.1 ps all took their own edge (codes 18 and 19, the
+    reference 90 ps later read 40 and the next edge 117), none flagged and
+    none wrong. So the converter's decision point lies more than 3 ps before
+    the front-alone one, probably because the converter deck runs with
+    xtrtol 7 and a 100 ps maximum step outside its grid, and the sweep did
+    not cross it. ss_cold was not run. The decision point must be located
+    in the converter's own deck before the sweep means anything.
+
+19. Residual rate, by arithmetic from the front-alone bisection at tt. A
+    phase 0.2 ps past the decision point was taken 6.7 ps late and one
+    0.4 ps past it 0.8 ps late. With t_late = tau ln(d0 / d) these give
+    tau = 8.5 ps and d0 = 0.44 ps, two points only, so the figures below are
+    estimates. A capture later than the flag's threshold (about 7 ps at tt)
+    needs the phase within 0.19 ps of the decision point, 4.6e-4 of a
+    uniformly spread DCO phase, and is flagged and dropped. A capture late
+    by more than 1 LSB (4.1 ps) but less than the threshold is not flagged
+    and needs the phase between 0.19 and 0.27 ps past the point, 1.9e-4 of
+    conversions, each at most 1.75 LSB wrong. Late captures of more than
+    the threshold are unflagged only if the mutex misjudges a lead larger
+    than its bias, which its offset (not measured) decides.
+
+20. With the start delay driven straight from r (two inverters fewer), the
+    transfer at ff_cold put the window at [469, 886) ps against t_unr 269 ps
+    and t_ovr 850 ps: 200 ps to spare below and 36 ps past the end tap
+    above, so the top of the window reads over range. The line's range
+    there is 580 ps, 163 ps more than the window, so the start must come
+    about 100 ps later at ff_cold while at ss_cold (high passives) it came
+    35 ps too late. A start delay whose corner spread matches the decision
+    path's, built from the same gates as the stop path rather than a poly
+    resistor, is the next step. With this start delay ss_cold gave 139 ps
+    below and 559 ps above the window, 0.33 LSB of fit error and a lone-stop
+    offset of 0.57 LSB (transfer, ss_cold). tt was not rerun with it.
+
+21. The front draws more, not less. The residue bench at tt (schematic,
+    trim code 32, running DCO) read the front's supply at 59.52 uA against
+    58.51 uA for the front before this work, run the same way. The window
+    that now opens at ref's rise saves the DCO's toggling of the stop path
+    for about 8 ns a period, but the wider stop inverters, the twelve-stage
+    decision chain, the flop, the copy gate with its 3.36 um pfet, the
+    mutex that toggles every DCO cycle in the window, and the start delay's
+    MIM and slow ramp take more than that. By arithmetic the supply at tt
+    is then about 400.6 uA against the 400 uA limit; the power bench was
+    not rerun.
+
+22. With the present front at tt (schematic, signoff sim, one corner each):
+    wakeup 78.23 ns with no wake error, arbiter miss rate 1.2e-15, residue
+    offset 1.67 LSB and lowest stop_residue -75.7 mV. ss_hot and ff_hot were
+    not run for any bench, and the power bench was not run.
+
+23. With the 11 um start-delay resistor the transfer bench gave window
+    margins (below, above) of 151.5 and 215.2 ps at tt, 133.3 and 549.3 ps
+    at ss_hot and 208.7 and -9.1 ps at ff_hot. A 14 um resistor gave 144.9
+    and 18.0 ps at ff_cold but 8.4 and 674.1 ps at ss_hot. By interpolation
+    no resistor length leaves more than about 13 ps at both ends, so a
+    start delay that spreads less over the corners is still needed. Over
+    the five corners the transfer met range, lsb and function: fit errors
+    of 0.50 LSB at tt, 0.33 at ss_cold, 0.39 at ss_hot, 0.83 at ff_cold and
+    0.65 at ff_hot (11 um), every in-range sample on a running DCO. The
+    power bench at tt, with the extracted amplifier core
+    of section 13 cut to alpha of 3.0 t_c, gave 420.5 uA against 400: front
+    60.7, coarse line 58.7, coarse arbiters 42.1, tree 38.7, amplifier
+    81.4, fine line 64.2, fine arbiters 17.3 and logic 57.5 uA, against
+    58.1, 58.7, 35.8, 41.1, 75.6, 64.3, 18.3 and 47.7 uA before. The window
+    sits higher in the line than the old [-22, 395) ps, so more arbiters and
+    more of the logic toggle in each conversion. The front is therefore not
+    taken until the current is found, as the review of the corners work
+    asked first (design review, section 8, finding 21).
 
 9. Fine side
 ============
@@ -571,5 +812,19 @@ hand is named.
     larger alpha, and each latch node carries 33 fF of wire, so every
     conversion recharges about 50 fF more on each winning node. The latch
     node wire of the plan (about 5 fF) and offset-path wire light enough to
-    keep alpha near 175 ps are what would win the current back. The row
-    stands in signoff/pending.
+    keep alpha near 175 ps are what would win the current back. The converter's benches
+    therefore simulate the schematic core (signoff/pending,
+    ta_core_extraction_in_converter).
+
+11. The slow-stage MIM and the fixed load MIM were cut by about the wire
+    that the drawing adds, to 2.9 um and 8.3 um, in the schematic and the
+    script alike. On the extraction alpha was then 3.0 t_c at tt, the trim
+    codes 28 at tt, 53 at ss_cold, 19 at ss_hot, 46 at ff_cold and 20 at
+    ff_hot, the gain errors 2.09 to 3.71 % (worst at ff_cold), and the
+    amplifier drew 67.5 uA in the ta bench at tt against 74.8 uA with the
+    first sizes (`signoff run signoff/ta_core.toml`, SIGNOFF PASS, and
+    `signoff sim` at ss_cold and ff_hot). In the converter with the front of
+    section 8, items 12 to 23, the supply current at tt was still 420.5 uA,
+    so the cut was not taken with the front, and the converter's benches
+    simulate the schematic core until current is found.
+

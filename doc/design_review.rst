@@ -487,3 +487,204 @@ decode reports. The dummy path's nominal delay is within 0.13 ps of a
 selected path's, and its mismatch against the path mean (-1.7 to +1.5 ps per
 die) shifts the fine window without adding DNL. In power-down the selector
 drew 65 nA at ff_hot.
+
+8. Review of the corners and mismatch work
+==========================================
+
+The corners and mismatch work was reviewed by reading its netlists, benches
+and records, by a clean-clone CI run and by short runs of single blocks and
+of the whole converter. Its findings, and what was done with each, are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 17
+     - A flop that samples armed on the stop's rising edge decides at the
+       edge that it passes, so an edge inside its aperture leaves up to
+       tau ln(T0/delta) late. About 3 % of conversions at tt were more than
+       1 LSB wrong and unflagged with the DCO phase spread.
+     - serious
+     - Built and run, not taken. A front that decides on the DCO's falling
+       edge, half a period ahead of the edge that it takes (a master latch
+       on the DCO high phase, a slave on the low phase), with a copy of the
+       stop set gate and a NAND mutex that raise late when the taken edge
+       leaves more than about 1 LSB behind its copy, and a start delay that
+       places the taken window [a, a + T) inside the line, met range, lsb
+       and function at every corner, but with it the supply current at tt
+       was 420.5 uA (design notes, section 8, items 12 to 23).
+     - `make arming` on that front at tt ran 32 of 63 conversions, all on
+       their own edge and none wrong, but did not cross the converter's
+       decision point; ss_cold was not run. The hazard stays open
+       (signoff/pending, arming_metastability).
+   * - 18
+     - The transfer line mixed running-DCO samples with lone stops, whose
+       latency differs by about 2 codes at ss_cold, which was the function
+       miss there (3.25 LSB).
+     - serious
+     - Built with the front of finding 17 and not taken with it: every
+       in-range sample a running DCO, at the window's ends and inside it, at
+       417 ps and at the band edges (2402 and 2480 MHz), and lone stops,
+       each one DCO cycle before its edge, for the range and their own
+       offset against the line.
+     - transfer on that front at every corner: function 0.50 LSB at tt,
+       0.33 at ss_cold, 0.39 at ss_hot, 0.83 at ff_cold and 0.65 at ff_hot
+       (schematic, `signoff sim`). The row stays pending with the present
+       front (3.25 LSB at ss_cold).
+   * - 19
+     - The amplifier layout put every device in one row and every net on
+       packed channel tracks, about 100 fF on each latch node and 18.5 fF
+       between the latches, and ta_gain was 25.9 % at ss_cold.
+     - serious
+     - Redrawn as two mirrored latch blocks with their loads above their
+       devices, a vss shield between the latches and hand-assigned tracks.
+       Each node carries 33.1 fF of wiring and none to the other latch.
+       Each latch node still runs about 45 um, against about 15 um asked
+       (signoff/pending, ta_core_node_wire), and with the extraction in the
+       converter the supply current at tt read 418.0 uA, so the converter's
+       benches simulate the schematic core
+       (ta_core_extraction_in_converter).
+     - signoff/ta_core.toml: drc, lvs, pex, ta_gain on the extraction at
+       every corner, and the planted layout fault.
+   * - 20
+     - A current mismatch inside a latch integrates for about tau, so the
+       gain sigma with the trim held is about 2.9 sigma_e; 0.6 % needs
+       about 12 times the cross-nfet area.
+     - serious
+     - No more sizing. The row stays pending with its best figure; a
+       background calibration of the gain is the next work.
+     - ta_mismatch, 8 samples at tt (signoff/pending, ta_gain_mismatch).
+   * - 21
+     - The supply current at tt had no margin for layout (399.6 uA).
+     - serious
+     - Not met. The one-level selector did not save current (38.4 uA
+       against 41.1 uA for the tree, its decode toggling at every decision
+       and clear), and the front of finding 17, which opens the stop window
+       at ref's rise, drew more with the window higher in the line. Neither
+       is taken. Cutting the fine line (64.3 uA against 40 allotted) is the
+       next lever.
+     - power at tt (399.6 uA with the present design; 401.4 uA with the
+       selector, 420.5 uA with the new front and the extracted core).
+   * - 22
+     - The residue offset row read one tap near tap 5, while the offset
+       moves about 0.17 LSB a tap.
+     - minor
+     - Not done with the present front. On the front of finding 17 the
+       residue bench placed its stops at the lowest, middle and highest
+       taps that the taken window reaches and judged the worst (1.66 LSB at
+       tt, 0.96 LSB at ff_cold); it comes with that front.
+     - residue at every corner (to come).
+   * - 23
+     - The coarse arbiter's offset spread over 8 samples (0.016 ps) looked
+       too small.
+     - minor
+     - Checked. The mismatch bench prints the threshold shifts drawn for
+       the arbiter's input and cross pairs in each sample (-27.0 and +2.1 mV
+       on the input pair in two samples at tt), and the arbiter is simply
+       insensitive to them (design notes, section 4, item 9).
+     - mismatch, 8 samples at tt: arb_input_dvth_mv and arb_cross_dvth_mv.
+
+9. Review of the changed capture and selector
+=============================================
+
+The stop capture of finding 17 and the one-level selector were reviewed by
+reading and arithmetic, given only the specification, the plan and a
+description of the two blocks as built, without simulation. The findings
+are below. Neither block was taken (section 8, findings 17 and 21), so the
+findings are kept for the next attempt at them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - A single stop pulse has one rising edge, and the capture needs a
+       falling edge past the decision point before the edge that it takes,
+       so a lone stop is never taken. The earliest taken edge of a running
+       DCO (573 ps at tt) lies after t_unr (530 ps), so unr cannot assert.
+     - serious
+     - On that front, lone stops were driven one DCO cycle before their
+       edge, so a falling edge precedes each one, and the design as built
+       stated that the DCO must run from ref's rise.
+     - transfer: range from lone stops on both sides of the window at every
+       corner; a period with no stop reads ovr.
+   * - 2
+     - The late flag can miss a late capture at the release of the mutex:
+       after a late capture both requests fall, the copy's wide release
+       pfet lets it fall first, and the grant passes to go, which sets
+       ontime. A capture up to the DCO high phase late (about 35 LSB at
+       ss_hot) would then go unflagged. The designed lead of the copy (3 to
+       7 ps) is also about 2 sigma of the pair's mismatch, so on a few
+       percent of dies every code could be flagged.
+     - serious
+     - Not fixed. Set the late latch from "copy granted and go requesting"
+       through the filter, and make the designed skew at least 5 sigma of
+       the measured pair mismatch.
+     - To come: a front bench that steps the slave's arrival through the DCO
+       high phase in 1 ps steps, and a mismatch run of the flag pair at
+       ff_cold and ss_hot.
+   * - 3
+     - The window's start a follows the DCO low phase, so it moves with the
+       DCO duty, which nothing bounds; at 57 % duty and 2480 MHz the low
+       margin at tt would be gone. At ff_cold both margins together are only
+       about 140 ps.
+     - serious
+     - Not fixed. Bound the DCO duty in the pins table (the benches drive
+       48 %), or decide on rising edges so that a does not depend on duty,
+       and rebalance the start delay. With an 11 um start-delay resistor the
+       top of the window lay 36 ps past the end tap at ff_cold and 9 ps at
+       ff_hot; the resistor's share of the delay spreads less over the
+       corners than gates do (1.36 against about 2 from ff_cold to ss_hot).
+     - To come with that front: the window margins at every corner, at the
+       duty bounds.
+   * - 4
+     - The slave's enable s_n rises one stage before s falls, so take can
+       rise while s is still high and stop_set_n can show a runt at a DCO
+       falling edge, which would set the stop latch a high phase early.
+     - serious
+     - Not fixed. Take the slave's enable from a stage after s.
+     - To come: the lowest level of stop_set_n at every DCO falling edge,
+       at every corner and in the mismatch run. On nominal devices the front
+       alone showed no dip of stop_set_n below 0.8 of the supply before the
+       capture at ss_hot and ff_hot, and the transfer's codes lay on the line
+       at every corner.
+   * - 5
+     - A master that resolves slowly leaves a residual rate of late captures:
+       about 120 ps to resolve at ss_cold gives 2e-4 to 3.5e-3 dropped codes
+       for tau of 25 to 45 ps, periodic on a channel with few phases.
+     - minor
+     - An estimate from the front alone is in the design notes (section 8,
+       item 19); the PLL must hold its last phase when valid is low.
+     - To come: a model of the decision with tau from the ss_cold bench.
+   * - 6
+     - The background calibration cannot see its inputs on integer
+       channels (2432 and 2464 MHz, one DCO phase) and sees only a few
+       phases on others.
+     - serious
+     - For the calibration work: freeze the loop unless a histogram check
+       passes, and expose its state.
+     - The calibration's own benches.
+   * - 7
+     - The supply current was not recomputed for the new blocks.
+     - serious
+     - Measured: 420.5 uA at tt with that front and the extracted core,
+       against 400 uA, which is why the front is not taken.
+     - power at tt.
+   * - 8
+     - The polarity of r was not stated; dec must be low when the stop
+       window opens.
+     - minor
+     - r follows ref (a NAND with pd_n and an inverter), and dec is r
+       delayed by twelve inverters, so dec is low when the window opens.
+     - the window locate on that front alone.

@@ -29,11 +29,18 @@ build/logic/tdc_logic_cells.spice: $(RTL) synth/tdc_logic.tcl
 # amplifier core layout
 # ------------------------------------------------------------------------------
 
-layout: build/layout/ta_core.gds
+layout: build/layout/ta_core.gds build/layout/ta_core.sp
 
 build/layout/ta_core.gds: layout/ta_core.py
 	mkdir -p build/layout
 	$(KLAYOUT) layout/ta_core.py $@
+
+# The schematic for lvs is circuit/ta_core.sp without its wire estimate, an
+# ideal capacitor that the converter's benches need while they simulate the
+# schematic core and that lvs refuses.
+build/layout/ta_core.sp: circuit/ta_core.sp
+	mkdir -p build/layout
+	grep -v -e '^cw ' -e 'wire estimate, 20 um of met2' $< > $@
 
 # ------------------------------------------------------------------------------
 # tests and benches

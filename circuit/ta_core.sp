@@ -64,6 +64,8 @@ xb2  node t2 tb2 vdd vss ta_core_bit wsw=0.84 side=1.476
 xb3  node t3 tb3 vdd vss ta_core_bit wsw=1.68 side=2.15
 xb4  node t4 tb4 vdd vss ta_core_bit wsw=3.36 side=3.103
 xb5  node t5 tb5 vdd vss ta_core_bit wsw=6.72 side=4.45
+* wire estimate, 20 um of met2 across the bank
+cw   node vss 2f
 .ends ta_core_load
 
 * ------------------------------------------------------------------------------

@@ -828,3 +828,11 @@ hand is named.
     so the cut was not taken with the front, and the converter's benches
     simulate the schematic core until current is found.
 
+12. lvs refuses the schematic's ideal wire-estimate capacitor on each latch
+    node. Removing it from circuit/ta_core.sp moved the converter's trim
+    code at tt from 22 to 24, and the supply current at tt read 401.4 uA in
+    a clean-clone CI run, against 399.6 uA before: the amplifier moved by
+    0.3 uA and the logic by 1.4 uA with the codes that it handled. The
+    schematic keeps the estimate, which the converter's benches need while
+    they simulate the schematic core, and `make layout` writes a copy
+    without it for lvs.

@@ -65,39 +65,33 @@ over their allotments.
 
 ## CI time
 
-The final clean-clone CI run (`.ci/run` with an empty HOME) took 49.3 minutes
-of wall time on this 8-core machine, of which `signoff run -j 3` took 2892 s,
-with 10104 s of user and 90 s of system CPU time (2.83 hours, against a
-budget of 3 hours; a machine twice as slow would need about 5.7 hours, over
-the budget). Its figures equal those above. The table gives the wall time of
+The final clean-clone CI run (`.ci/run` with an empty HOME, commit 0b55f77)
+was started with about an hour of the working session left, on this 8-core
+machine. `signoff run -j 3 signoff/ta_core.toml` took 353 s of wall time and
+871 s of user time. The run before it, on the commit before the amplifier's
+wire estimate was restored, took 3063 s of wall time and 10719 s of user time
+for `signoff run -j 3 signoff/tdc.toml`, so the two configurations use about
+3.2 CPU hours, over the budget of 2.5 hours. The table gives the wall time of
 each bench at each corner, or of each mismatch sample at tt, in seconds, from
-the run folders' file times of that run. Transfer, wakeup and power at tt
-start two ngspice runs at once, so their CPU time is up to twice the figure.
+the run folders' file times of the final run, as far as it had come when this
+table was written. Transfer, wakeup and power at tt start two ngspice runs at
+once, so their CPU time is up to twice the figure.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | time-out |
 |---|---|---|---|---|---|---|
-| transfer | 388 | 397 | 376 | 370 | 285 | 3600 |
-| wakeup | 126 | 137 | 132 | 143 | 130 | 2400 |
-| power | 983 | 131 | 119 | 138 | 113 | 2400 |
-| ta | 129 | 134 | 127 | 123 | 127 | 1200 |
-| residue | 208 | 234 | 219 | 273 | 242 | 720 |
-| arbiter | 65 | 61 | 58 | 65 | 59 | 600 |
-| stage | 11 | 12 | 11 | 11 | 11 | 1800 |
-
-The amplifier core's configuration was run apart from that CI run, on this
-machine while other simulations shared it: `signoff run -j 2
-signoff/ta_core.toml` took 530 s of wall time and 889 s of user time, and its
-ta bench took 164 to 189 s at each corner on the extracted core. The ta bench
-of signoff/tdc.toml simulates the same extraction at the same five corners,
-and at tt it took 161 s of CPU time on the extraction against 148 s on the
-schematic core, in runs made minutes apart.
+| transfer | 401 | 370 | 403 | 336 | 274 | 3600 |
+| wakeup | 134 | 120 | 103 | 120 | 99 | 2400 |
+| power | 989 | 124 | 119 | 137 | 123 | 2400 |
+| ta | 134 | 146 | 139 | 131 | 121 | 1200 |
+| ta, extracted core (ta_core.toml) | 169 | 188 | 187 | 162 | 162 | 1200 |
+| residue | 211 | 214 | 220 | | | 720 |
+| arbiter | 58 | 55 | 54 | 57 | 54 | 600 |
+| stage | 12 | 11 | 11 | 11 | 11 | 1800 |
 
 | bench, 8 samples at tt | each sample | time-out |
 |---|---|---|
-| ta_mismatch | 133 to 162 | 1200 |
-| tree | 110 to 129 | 600 |
-| mismatch | 29 to 38 | 600 |
-| residue_pair | 1 to 2 | 300 |
+| tree | 107 to 118 | 600 |
+| residue_pair | 1 | 300 |
 
 ## Use
 

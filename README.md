@@ -65,17 +65,16 @@ over their allotments.
 
 ## CI time
 
-The final clean-clone CI run (`.ci/run` with an empty HOME, commit 0b55f77)
-was started with about an hour of the working session left, on this 8-core
-machine. `signoff run -j 3 signoff/ta_core.toml` took 353 s of wall time and
-871 s of user time. The run before it, on the commit before the amplifier's
-wire estimate was restored, took 3063 s of wall time and 10719 s of user time
-for `signoff run -j 3 signoff/tdc.toml`, so the two configurations use about
-3.2 CPU hours, over the budget of 2.5 hours. The table gives the wall time of
-each bench at each corner, or of each mismatch sample at tt, in seconds, from
-the run folders' file times of the final run, as far as it had come when this
-table was written. Transfer, wakeup and power at tt start two ngspice runs at
-once, so their CPU time is up to twice the figure.
+The final clean-clone CI run (`.ci/run` with an empty HOME, commit 0b55f77;
+later commits change only documents) passed in 49.2 minutes of wall time on
+this 8-core machine. `signoff run -j 3` took 353 s of wall time and 871 s of
+user time for signoff/ta_core.toml (SIGNOFF PASS) and 2523 s of wall time and
+8997 s of user time for signoff/tdc.toml (SIGNOFF OPEN, only pending rows
+failing): 2.74 CPU hours in all, over the budget of 2.5 hours. The table gives
+the wall time of each bench at each corner, or of each mismatch sample at tt,
+in seconds, from the run folders' file times of that run. Transfer, wakeup
+and power at tt start two ngspice runs at once, so their CPU time is up to
+twice the figure.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | time-out |
 |---|---|---|---|---|---|---|
@@ -84,13 +83,15 @@ once, so their CPU time is up to twice the figure.
 | power | 989 | 124 | 119 | 137 | 123 | 2400 |
 | ta | 134 | 146 | 139 | 131 | 121 | 1200 |
 | ta, extracted core (ta_core.toml) | 169 | 188 | 187 | 162 | 162 | 1200 |
-| residue | 211 | 214 | 220 | | | 720 |
+| residue | 211 | 214 | 220 | 216 | 197 | 720 |
 | arbiter | 58 | 55 | 54 | 57 | 54 | 600 |
 | stage | 12 | 11 | 11 | 11 | 11 | 1800 |
 
 | bench, 8 samples at tt | each sample | time-out |
 |---|---|---|
+| ta_mismatch | 53 to 55 | 1200 |
 | tree | 107 to 118 | 600 |
+| mismatch | 24 to 28 | 600 |
 | residue_pair | 1 | 300 |
 
 ## Use

@@ -66,7 +66,8 @@ over their allotments.
 ## CI time
 
 The final clean-clone CI run (`.ci/run` with an empty HOME, commit 0b55f77;
-later commits change only documents) passed in 49.2 minutes of wall time on
+later commits change only documents and the reason of one pending row) passed
+in 49.2 minutes of wall time on
 this 8-core machine. `signoff run -j 3` took 353 s of wall time and 871 s of
 user time for signoff/ta_core.toml (SIGNOFF PASS) and 2523 s of wall time and
 8997 s of user time for signoff/tdc.toml (SIGNOFF OPEN, only pending rows

@@ -38,10 +38,13 @@ tt (1.8 V, 27 C), made by the benches named beside them.
    ref straight from its pin and is set once the gated stop is low.
 2. The stop pin passes a first gate that is open from the end of the clear
    until the stop latch is set. Four stages then delay it, so that the arm
-   latch is set 22 ps before a stop at ref arrives (14 ps at ff_cold, 39 ps at
-   ss_hot). The stop latch takes the first rising stop edge after arming and
-   ignores the rest, so a free-running DCO edge in [-22 ps, 395 ps) is the
-   one converted.
+   latch is set before a stop at ref reaches the stop latch. The arming
+   sweep (`make arming`, with the logic in the loop) puts the arming point
+   at -47.6 ps at tt and -57.6 ps at ss_cold. The stop latch takes the first
+   rising stop edge after arming and ignores the rest, so a free-running
+   DCO edge in about [-47.6 ps, 369 ps) at tt ([-57.6 ps, 359 ps) at
+   ss_cold) is the one converted, except that an edge just past the arming
+   point is captured late and reads a wrong code with valid high.
 3. A stop at ref meets the coarse line about 0.55 coarse steps past tap 0
    (t_unr -36 ps, transfer bench). The end tap 12 is 12 coarse steps further
    (t_ovr 748 ps), so intervals from 0 to 748 ps convert at tt.
@@ -71,9 +74,17 @@ pin        condition
 =========  =============================================================
 ref        duty cycle 45 % to 55 %. At ss_hot the clear ends 2.5 ns
            before ref rises at 50 % duty, and 0.9 ns before it at 55 %.
-stop       a DCO edge earlier than 22 ps before ref (the arming point) is
-           not converted; with no later edge in the period the code reads
-           as a missing stop (ovr, 255)
+stop       Drive the DCO near 50 % duty through a balanced buffer. The
+           testbenches use a pair of regular-Vt inverters and a 217 ps
+           low phase. The kit's clkbuf cells, whose pfets are high-Vt,
+           take 75 ps off the low phase at ss_cold, and no running-DCO
+           edge is then captured (every code reads 255 with ovr).
+           A DCO edge in about [-47.6 ps, 369 ps) at tt
+           ([-57.6 ps, 359 ps) at ss_cold) is the one converted, from
+           the arming point of `make arming`, but an edge just past the
+           arming point is captured late and reads a wrong code with
+           valid high. With no edge after the arming point in the
+           period the code reads as a missing stop (ovr, 255).
 =========  =============================================================
 
 4. Power-down and reset
@@ -101,7 +112,7 @@ change                        reason
 ============================  ==================================================
 stop taken by edge, armed     a free-running DCO would otherwise set the stop
 by ref, window-gated          latch while ref is low, and every code would be 0
-stop meets tap 0 about half  intervals from 0 ps up must convert with no dead
+stop meets tap 0 about half   intervals from 0 ps up must convert with no dead
 a coarse step late            zone at tap 0
 rst_n sets the synchroniser   latches powered up set would give a wrong first
                               code with valid high
@@ -109,8 +120,10 @@ tree levels buffered          four passive gates took 330 ps of RC delay
 fine sample by a 12-stage     the sample edge tracks the fine step
 replica line
 trim code searched once per   a die gets its corner's code, so mismatch of the
-corner, held for mismatch     amplifier gain must show in the DNL
-samples
+corner, held for mismatch     amplifier gain must show in the DNL. A code holds
+samples                       only for the supply and temperature at which it
+                              was searched, and must be searched again when
+                              either moves.
 stop residue entered by a     the replica crosses the start side's transitions:
 rising edge through its own   an 11-stage W2 chain, the pulse NANDs and a coarse
 W2 chain, pulse NANDs and a   stage copy into tap-like loads, so the residue
@@ -136,8 +149,12 @@ mostly 0.17 to 0.5 um long    header planned for vdda is not needed
 The supply current at tt and 32 MHz, converting every period with a
 free-running DCO on stop, is allotted as the next table shows. The allotment
 holds 340 uA, which leaves 15 % of the 400 uA limit for mismatch and layout.
-The measured figures come from the power bench at tt (schematic, logic as kit
-cells, trim code 22) of the final CI run.
+The measured figures come from the power bench at tt (schematic, trim code
+22) of the final CI run. The logic is simulated as the kit's cell netlists,
+which carry no junction areas and no wiring, so its figure is a lower bound
+of its share. The amplifier core in these figures is the schematic one. With
+the drawn core as extracted, which is the one on the chip, the supply current
+at tt is 418.0 uA, so the supply-current row is not met.
 
 =================  ==========  ========
 block              allotment   measured
@@ -159,7 +176,9 @@ levels toggle on every path whose tap leads the stop. The fine line's 35
 stages and 12 replica stages hold about 44 uA at the present fine step.
 
 The power-down current is allotted 2 uA to the analog core and 1.5 uA to the
-logic at ff_hot. The power bench measured 0.55 uA and 1.18 uA there.
+logic at ff_hot. The power bench measured 0.55 uA and 1.18 uA there, with
+the logic as the kit's cell netlists without junction areas or wiring, so
+the logic's figure is a lower bound.
 
 The DNL budget is set by the coarse boundaries, where the terms below add.
 The row itself is judged on the real-number model, which is not built yet;

@@ -27,9 +27,12 @@ The figures below come from schematic simulations at tt (1.8 V, 27 C) unless
 a corner is given, made by the benches named, as the final CI run's `signoff
 run` made them. The amplifier core is drawn (layout/), and its gain row is
 judged on its extraction by `signoff run signoff/ta_core.toml`, as marked.
-The converter's benches simulate the schematic core, because with the
-extraction the supply current at tt missed its row (418.0 uA). The
-real-number model is not built, so no figure comes from a model.
+The converter's benches simulate the schematic core. With the drawn core as
+extracted, which is the one on the chip, the supply-current row is not met.
+The logic is simulated as the
+kit's cell netlists, which carry no junction areas and no wiring, so its share
+of the supply and power-down currents is a lower bound. The real-number model
+is not built, so no figure comes from a model.
 
 | figure | value | limit | bench and corner |
 |---|---|---|---|
@@ -43,9 +46,9 @@ real-number model is not built, so no figure comes from a model.
 | amplifier alpha, tau, gain, trim code, extracted core | 237 ps (3.63 t_c), 965 ps, 8.20, 37 | | ta in signoff/ta_core.toml, tt |
 | amplifier gain error, schematic core | 3.28 % (worst 3.94 % at ss_cold) | | ta, every corner |
 | wake-up from pd to the first valid code | 78.2 ns (78.2 to 78.3) | at most 100 ns | wakeup, every corner |
-| power-down current | 0.96 uA (worst 1.74 uA at ff_hot) | at most 5 uA | power, every corner |
-| supply current at 32 MHz | 399.6 uA | at most 400 uA | power, tt |
-| supply current at 32 MHz, extracted core in the converter | 418.0 uA, of which the amplifier 92.8 uA (not taken) | at most 400 uA | power, tt, `signoff sim signoff/tdc.toml power --corner tt` on a copy with the extraction |
+| power-down current, logic's share a lower bound | 0.96 uA (worst 1.74 uA at ff_hot) | at most 5 uA | power, every corner |
+| supply current at 32 MHz, schematic amplifier core, logic's share a lower bound | 399.6 uA | at most 400 uA | power, tt |
+| supply current at 32 MHz, drawn amplifier core as extracted (the one on the chip), logic's share a lower bound | 418.0 uA, of which the amplifier 92.8 uA (unmet) | at most 400 uA | power, tt, `signoff sim signoff/tdc.toml power --corner tt` on a copy with the extraction |
 | arbiter miss rate | 1.2e-15 (worst 1.2e-14 at ff_hot) | at most 1e-12 | arbiter, every corner |
 | coarse stage deviation, worst of 12 | 0.38 LSB, worst of 8 samples | at most 0.45 LSB | mismatch, 8 samples at tt |
 | coarse and fine arbiter offset sigma | 0.02 ps and 2.0 ps (fine unmet) | 1 ps and 1.3 ps | mismatch, 8 samples at tt |
@@ -56,8 +59,9 @@ real-number model is not built, so no figure comes from a model.
 
 The supply current at tt divides among the blocks as the next table shows,
 against the allotment of doc/design.rst, whose total of 340 uA leaves 15 %
-for mismatch and layout (uA). The front, tree, amplifier and fine line are
-over their allotments.
+for mismatch and layout (uA), with the schematic amplifier core. The front,
+tree, amplifier and fine line are over their allotments. The logic's figure
+is a lower bound.
 
 | front | coarse line | coarse arbiters | tree | amplifier | fine line | fine arbiters | logic | total |
 |---|---|---|---|---|---|---|---|---|

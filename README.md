@@ -69,34 +69,33 @@ is a lower bound.
 
 ## CI time
 
-The final clean-clone CI run (`.ci/run` with an empty HOME, commit 0b55f77;
-later commits change only documents and the reason of one pending row) passed
-in 49.2 minutes of wall time on
-this 8-core machine. `signoff run -j 3` took 353 s of wall time and 871 s of
-user time for signoff/ta_core.toml (SIGNOFF PASS) and 2523 s of wall time and
-8997 s of user time for signoff/tdc.toml (SIGNOFF OPEN, only pending rows
-failing): 2.74 CPU hours in all, over the budget of 2.5 hours. The table gives
-the wall time of each bench at each corner, or of each mismatch sample at tt,
-in seconds, from the run folders' file times of that run. Transfer, wakeup
-and power at tt start two ngspice runs at once, so their CPU time is up to
-twice the figure.
+The final clean-clone CI run (`.ci/run` with an empty HOME, commit 7495e82;
+the later commit changes only this section) passed in 55.8 minutes of wall
+time on this 8-core machine. `signoff run -j 3` took 370 s of wall time and
+925 s of user time for signoff/ta_core.toml (SIGNOFF PASS) and 2898 s of wall
+time and 10185 s of user time for signoff/tdc.toml (SIGNOFF OPEN, only pending
+rows failing): 3.09 CPU hours in all, over the budget of 2.5 hours. The table
+gives the wall time of each bench at each corner, or of each mismatch sample
+at tt, in seconds, from the run folders' file times of that run. Transfer,
+wakeup and power at tt start two ngspice runs at once, so their CPU time is up
+to twice the figure.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | time-out |
 |---|---|---|---|---|---|---|
-| transfer | 401 | 370 | 403 | 336 | 274 | 3600 |
-| wakeup | 134 | 120 | 103 | 120 | 99 | 2400 |
-| power | 989 | 124 | 119 | 137 | 123 | 2400 |
-| ta | 134 | 146 | 139 | 131 | 121 | 1200 |
-| ta, extracted core (ta_core.toml) | 169 | 188 | 187 | 162 | 162 | 1200 |
-| residue | 211 | 214 | 220 | 216 | 197 | 720 |
-| arbiter | 58 | 55 | 54 | 57 | 54 | 600 |
-| stage | 12 | 11 | 11 | 11 | 11 | 1800 |
+| transfer | 405 | 396 | 409 | 421 | 327 | 3600 |
+| wakeup | 145 | 159 | 161 | 187 | 154 | 2400 |
+| power | 1126 | 148 | 136 | 159 | 137 | 2400 |
+| ta | 174 | 187 | 158 | 143 | 137 | 1200 |
+| ta, extracted core (ta_core.toml) | 184 | 210 | 199 | 164 | 167 | 1200 |
+| residue | 248 | 253 | 245 | 255 | 233 | 720 |
+| arbiter | 57 | 58 | 62 | 65 | 66 | 600 |
+| stage | 13 | 14 | 13 | 10 | 11 | 1800 |
 
 | bench, 8 samples at tt | each sample | time-out |
 |---|---|---|
-| ta_mismatch | 53 to 55 | 1200 |
-| tree | 107 to 118 | 600 |
-| mismatch | 24 to 28 | 600 |
+| ta_mismatch | 55 to 65 | 1200 |
+| tree | 115 to 131 | 600 |
+| mismatch | 24 to 33 | 600 |
 | residue_pair | 1 | 300 |
 
 ## Use

@@ -76,15 +76,17 @@ ref        duty cycle 45 % to 55 %. At ss_hot the clear ends 2.5 ns
            before ref rises at 50 % duty, and 0.9 ns before it at 55 %.
 stop       Drive the DCO near 50 % duty through a balanced buffer. The
            testbenches use a pair of regular-Vt inverters and a 217 ps
-           low phase. The kit's clkbuf cells, whose pfets are high-Vt,
-           take 75 ps off the low phase at ss_cold, and no running-DCO
-           edge is then captured (every code reads 255 with ovr).
-           A DCO edge in about [-47.6 ps, 369 ps) at tt
-           ([-57.6 ps, 359 ps) at ss_cold) is the one converted, from
-           the arming point of `make arming`, but an edge just past the
-           arming point is captured late and reads a wrong code with
-           valid high. With no edge after the arming point in the
-           period the code reads as a missing stop (ovr, 255).
+           low phase. The kit's buffer cells, clkbuf among them, whose
+           pfets are high-Vt, take 75 ps off the low phase at ss_cold,
+           and no running-DCO edge is then captured, so every such code
+           reads as a missing stop (transfer bench at ss_cold, design
+           notes section 6 item 1). A DCO edge in about
+           [-47.6 ps, 369 ps) at tt ([-57.6 ps, 359 ps) at ss_cold), one
+           417 ps period from the arming point of `make arming`, is the
+           one converted, but an edge just past the arming point is
+           captured late and reads a wrong code with valid high. With no
+           edge after the arming point in the period the code reads as a
+           missing stop (ovr, 255).
 =========  =============================================================
 
 4. Power-down and reset
@@ -154,7 +156,8 @@ The measured figures come from the power bench at tt (schematic, trim code
 which carry no junction areas and no wiring, so its figure is a lower bound
 of its share. The amplifier core in these figures is the schematic one. With
 the drawn core as extracted, which is the one on the chip, the supply current
-at tt is 418.0 uA, so the supply-current row is not met.
+at tt is 418.0 uA (power bench at tt on a copy of the tree with the
+extraction), so the supply-current row is not met.
 
 =================  ==========  ========
 block              allotment   measured

@@ -532,7 +532,8 @@ listed below.
        in-range sample a running DCO, at the window's ends and inside it, at
        417 ps and at the band edges (2402 and 2480 MHz), and lone stops,
        each one DCO cycle before its edge, for the range and their own
-       offset against the line.
+       offset against the line. The window of the front as built, from
+       the arming sweep, is stated in doc/design.rst, sections 2 and 3.
      - transfer on that front at every corner: function 0.50 LSB at tt,
        0.33 at ss_cold, 0.39 at ss_hot, 0.83 at ff_cold and 0.65 at ff_hot
        (schematic, `signoff sim`). The row stays pending with the present
@@ -570,7 +571,9 @@ listed below.
        is taken. Cutting the fine line (64.3 uA against 40 allotted) is the
        next lever.
      - power at tt (399.6 uA with the present design; 401.4 uA with the
-       selector, 420.5 uA with the new front and the extracted core).
+       selector, 420.5 uA with the new front and the extracted core). The
+       logic there is the kit's cell netlists without junction areas or
+       wiring, so its share is a lower bound.
    * - 22
      - The residue offset row read one tap near tap 5, while the offset
        moves about 0.17 LSB a tap.

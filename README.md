@@ -29,10 +29,10 @@ run` made them. The amplifier core is drawn (layout/), and its gain row is
 judged on its extraction by `signoff run signoff/ta_core.toml`, as marked.
 The converter's benches simulate the schematic core. With the drawn core as
 extracted, which is the one on the chip, the supply-current row is not met.
-The logic is simulated as the
-kit's cell netlists, which carry no junction areas and no wiring, so its share
-of the supply and power-down currents is a lower bound. The real-number model
-is not built, so no figure comes from a model.
+The logic is simulated as the kit's cell netlists, which carry no junction
+areas and no wiring, so its share of the supply and power-down currents is a
+lower bound. The real-number model is not built, so no figure comes from a
+model.
 
 | figure | value | limit | bench and corner |
 |---|---|---|---|

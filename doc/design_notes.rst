@@ -68,6 +68,29 @@ bench on a copy of the tree holding the trial, not from a CI run.
    runs inside the folder and the header path no longer resolved. Fix: run
    folders are made absolute.
 
+7. A clean-clone CI run used 3.09 CPU hours in `signoff run`, over the
+   2.5-hour budget. The nominal trim search was run again in each of the 8
+   ta_mismatch samples and once more by power at tt, transfer's over-range
+   periods ran on the fine grid though only their flags are read, and the
+   residue bench simulated two power-down periods that the power bench
+   already covers. Fix: a deck whose text, with its project includes
+   expanded, has already run in the build gives that run's log (the trim
+   search of transfer, ta and power at a corner, and the nominal search of
+   every sample, whose header copy drops the unused seed). Transfer's
+   periods that only have to read full scale with ovr run without the grid
+   and leave t_unr and t_ovr to the others. The residue bench ends after
+   its last conversion, and the power-down current is read in the first
+   held period. The tree bench takes a 5 ps largest step in place of 2 ps.
+   Single-corner runs gave the same figures where the deck was shared or
+   unchanged (ta at ss_cold, ta_mismatch samples 1 to 3, residue at ss_hot,
+   transfer at tt and ss_cold to 0.2 ps in t_ovr), fit_err 1.271 LSB in
+   place of 1.216 at ff_cold, pd current 1.763 uA in place of 1.736 uA at
+   ff_hot, and tree offsets within 0.02 LSB of the 2 ps step in samples 1
+   and 2 at half the time. A PWL grid of 2 ps on the timed part of each
+   tree slot and 20 ps elsewhere ran 1.7 times slower than the plain 2 ps
+   step, and removing the grid from the residue bench's settling and
+   power-down periods saved nothing, so neither is used.
+
 3. Time amplifier
 =================
 

@@ -17,7 +17,7 @@ LOGIC = spice.ROOT / "build/logic/tdc_logic_cells.spice"
 CORE = spice.CIRCUIT / "tdc_core.sp"
 TRIM_CODE = 32       # power-down only; converting runs take the corner's searched code
 INTERVALS_PS = [40, 120, 200, 280, 90]    # the first and last periods settle and read out
-PD_PERIODS = 3
+PD_PERIODS = 2
 GROUPS = ["front", "cdl", "arb", "cmux", "ta_core", "fdl", "farb"]
 MEMBERS = {"cmux_gate": "cmux"}     # cells placed beside a block that count with it
 
@@ -96,8 +96,9 @@ def figures(found, spans):
 
 def main():
     folder = spice.run_folder("build/power")
-    # pd is high from the start, so no period converts and none needs the grid
-    runs = {"pd": ([Period("dco", 100.0)] * PD_PERIODS, "{vdd}", {"pd": window(1, PD_PERIODS - 2)}, PD_PERIODS - 2,
+    # pd is high from the start, so the operating point is already the held
+    # state, the first period is the one measured, and no period needs the grid
+    runs = {"pd": ([Period("dco", 100.0)] * PD_PERIODS, "{vdd}", {"pd": window(0, PD_PERIODS - 2)}, PD_PERIODS - 2,
                    range(PD_PERIODS))}
     if spice.corner() == "tt":
         # the DCO runs through every converting period, as in the loop, and the

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 """Front, coarse line, arbiters, tree and amplifier inputs, driven as in the
 converter. Prints the residue offset, the lowest level of stop_residue and
-the front's supply current converting and in power-down.
+the front's supply current converting. The power bench reads the front's
+power-down current.
 
 Run as python3 -m tdc.residue; prints one 'name = value' figure a line and
 exits non-zero when a simulation or a measurement fails. With --taps it
@@ -23,7 +24,6 @@ TAPS = 13
 FRACTIONS = [0.2, 0.45, 0.7]   # stop positions across one coarse step
 TARGET_TAP = 5
 LATE_STOP_PS = 300.0
-PD_PERIODS = 2
 UPPER_LEVELS = ["cdl"]
 
 
@@ -176,18 +176,14 @@ def locate(folder, half):
 
 
 def measure(folder, half, intervals):
-    """A settling period, one DCO conversion per interval, then power-down."""
+    """A settling period, then one DCO conversion per interval."""
     converting = [Period("run", interval) for interval in intervals]
-    periods = [Period("run", intervals[0])] + converting + [Period("run", 200.0)] * PD_PERIODS
-    pd_rise = converter.start(len(converting) + 1) + converter.HALF / 2
-    pd = converter._pwl([(0.0, 0.0), (pd_rise, 0.0), (pd_rise + converter.EDGE, "vdd")])
-    last = len(periods) - 1
-    control = [converter.tran(periods, last=last)]
+    periods = [Period("run", intervals[0])] + converting
+    control = [converter.tran(periods, last=len(periods) - 1)]
     for k in range(1, len(converting) + 1):
         control += edge_probes(k, half)
     control += current_probe("front_conv", 1, len(converting) + 1)
-    control += current_probe("front_pd", last, last + 1)
-    text = spice.run(deck("residue: offset and front current", periods, pd, folder, control), folder, "residue")
+    text = spice.run(deck("residue: offset and front current", periods, "0", folder, control), folder, "residue")
     return spice.values(text)
 
 
@@ -218,7 +214,6 @@ def figures(found, count, supply):
     values["residue_low_mv"] = min(lows)
     values["w2_ps"] = (spice.figure(found, "k1_tap0_second") - spice.figure(found, "k1_tap0")) * 1e12
     values["front_idd_ua"] = -spice.figure(found, "front_conv") * 1e6
-    values["front_pd_ua"] = -spice.figure(found, "front_pd") * 1e6
     return values
 
 

@@ -8,6 +8,8 @@ SIGNOFF_NETLIST (the leaf cells of the bench) and SIGNOFF_DIR (the run folder).
 By hand, dev_header() writes an equivalent header for one corner.
 """
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -16,7 +18,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit"
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIB = KIT_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+SHARED = ROOT / "build/shared_runs"
 
 LEAF_CELLS = ["cdl_stage", "fdl_stage", "arb", "farb", "cmux", "ta_core", "front"]
 
@@ -40,6 +44,7 @@ CROSSINGS = {
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf|failed)\b", re.M)
 ERROR = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*singular matrix|.*[Tt]imestep too small|.*simulation\(s\) aborted).*$", re.M)
+INCLUDE = re.compile(r"(?m)^\.include\s+(\S+)[ \t]*$")
 FAILED = re.compile(r"^\s*(?:Error: measure\s+)?(\w+)\s*(?:=\s*failed|.*: measure .*fail)", re.M)
 
 
@@ -119,6 +124,47 @@ def run(deck, folder, name):
         found = ERROR.search(text)
         raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else 'exit code %d' % done.returncode}); see {folder / name}.log")
     return text
+
+
+def expanded(text, base=".", within=()):
+    """The deck's text with each .include of a project file replaced by that
+    file's text and comment lines dropped. Kit files stay as their paths. A
+    relative path is taken from base, the folder of the including file."""
+    def insert(match):
+        path = (Path(base) / match[1]).resolve()
+        if path.is_relative_to(KIT_ROOT.resolve()):
+            return match[0]
+        if path in within:
+            raise SimulationError(f"{path} includes itself")
+        if not path.is_file():
+            raise SimulationError(f"included file {path} is missing")
+        return expanded(path.read_text(), path.parent, within + (path,))
+    kept = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
+    return INCLUDE.sub(insert, kept)
+
+
+def run_shared(deck, folder, name):
+    """run(), except that a deck whose expanded text has already run in this
+    build gives that run's log. Only decks that read no file other than their
+    .include lines and the kit may come here. Benches that run at once wait
+    on a lock, so one of them runs the deck and the others read its log."""
+    key = hashlib.sha256(expanded(deck, folder).encode()).hexdigest()[:32]
+    SHARED.mkdir(parents=True, exist_ok=True)
+    stored = SHARED / f"{key}.log"
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            folder = Path(folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{name}.sp").write_text(deck if deck.endswith("\n") else deck + "\n")
+            text = stored.read_text()
+            (folder / f"{name}.log").write_text(f"* log of the same deck, run before as {stored}\n" + text)
+            return text
+        text = run(deck, folder, name)
+        partial = stored.with_suffix(".part")
+        partial.write_text(text)
+        partial.replace(stored)
+        return text
 
 
 def values(text):

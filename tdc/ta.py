@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # ta.py  time amplifier bench, trimmed gain and gain error
 # ------------------------------------------------------------------------------
-"""Trim search, then a 13-point sweep of x over +-0.6 t_c in the same session.
+"""Trim search, then a 13-point sweep of x over +-0.6 t_c with the code found.
 
 Run as python3 -m tdc.ta; prints one 'name = value' figure a line and exits
 non-zero when a simulation, the search or a measurement fails.
@@ -36,6 +36,20 @@ def sweep_tail(step=STEP):
     return lines
 
 
+def sweep_deck(folder, result):
+    """The sweep in a session of its own, on the code and t_c of the search.
+    The search deck is then the one that the transfer bench runs at the same
+    corner, so the two benches share it."""
+    control = [".control", "set num_threads=1", "save v(in_a) v(in_b) v(out_a) v(out_b) vdda#branch",
+               "let vsup = @vdd[dc]", "let level = 0",
+               f"let t_c = {result.t_c:.6e}", f"let code = {result.code}",
+               *trim._set_code("code"), *sweep_tail(), ".endc"]
+    return (f"* ta sweep with code {result.code}\n"
+            f".include {spice.header(folder)}\n"
+            f".include {spice.netlist(folder, trim.CELLS)}\n\n"
+            + trim.bench_netlist(chains=False) + "\n" + "\n".join(control) + "\n.end\n")
+
+
 def figures(found, result):
     """Every printed figure of the bench, from the session's values."""
     x = found.get("sweep_x", [])
@@ -68,7 +82,8 @@ def figures(found, result):
 def main():
     folder = spice.run_folder("/tmp/tdc_ta")
     try:
-        result, text = trim.run(folder, tail=sweep_tail(), name="ta")
+        result, _ = trim.run(folder)
+        text = spice.run(sweep_deck(folder, result), folder, "ta")
         values = figures(spice.values(text), result)
     except (spice.SimulationError, trim.TrimError, gain.GainError) as failure:
         print(f"ta bench failed: {failure}", file=sys.stderr)

@@ -103,19 +103,23 @@ def nominal_gain(result):
 # ------------------------------------------------------------------------------
 
 def nominal(text, folder, header=None):
-    """A deck with the header's mismatch switched off."""
-    if header is not None:
-        text = text.replace(f".include {spice.header(folder)}\n", f".include {header}\n", 1)
-    head = f".include {header or spice.header(folder)}\n"
+    """A deck on a copy of the header with mismatch switched off. The copy
+    drops the seed, which nominal devices do not use, so every sample's
+    nominal deck is the same and the runs are shared."""
+    head = f".include {spice.header(folder)}\n"
     if head not in text:
         raise MismatchError("the trim deck does not include the header, so nominal devices cannot be set")
-    return text.replace(head, head + NOMINAL + "\n", 1)
+    source = Path(header or spice.header(folder))
+    kept = [line for line in source.read_text().split("\n") if not line.lower().startswith(".option seed")]
+    copy = Path(folder) / "header_nominal.spice"
+    copy.write_text("\n".join(kept).rstrip("\n") + "\n" + NOMINAL + "\n")
+    return text.replace(head, f".include {copy}\n", 1)
 
 
 def nominal_delays(folder, header=None):
     """t_c and t_f of the nominal stage chains, in a session of their own."""
     text = nominal(trim.chains_deck(folder), folder, header)
-    return trim.stages(spice.values(spice.run(text, folder, "ta_nominal_chains")))
+    return trim.stages(spice.values(spice.run_shared(text, folder, "ta_nominal_chains")))
 
 
 def nominal_deck(folder, header=None, delays=None):
@@ -153,7 +157,7 @@ def sample_deck(folder, code, t_c, header=None):
 # ------------------------------------------------------------------------------
 
 def measure(folder):
-    found = spice.values(spice.run(nominal_deck(folder, delays=nominal_delays(folder)), folder, "ta_nominal"))
+    found = spice.values(spice.run_shared(nominal_deck(folder, delays=nominal_delays(folder)), folder, "ta_nominal"))
     result = trim.read(found)
     reference = nominal_gain(result)
 
@@ -175,7 +179,7 @@ def measure_seeds(folder, chosen, parallel=2):
     """One nominal search, then every seed's own gain with its code held."""
     corner = spice.corner()
     header = spice.dev_header(folder, corner, seed=chosen[0])
-    found = spice.values(spice.run(nominal_deck(folder, header, nominal_delays(folder, header)), folder, "ta_nominal"))
+    found = spice.values(spice.run_shared(nominal_deck(folder, header, nominal_delays(folder, header)), folder, "ta_nominal"))
     result = trim.read(found)
     reference = nominal_gain(result)
 

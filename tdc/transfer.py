@@ -19,6 +19,9 @@ DCO_PS = [0, 70, 150, 230, 300]
 SINGLE_PS = [380, 420]
 PAST_LAST_TAP = [0.5, 2, 6, 10, 15]       # in t_c, at tt and ff_cold
 PAST_LAST_TAP_SHORT = [0.5, 6, 15]        # at the other corners
+# A stop this far past the last tap, in t_c, is about 1 t_c past the end tap
+# at every corner and only has to read full scale with ovr.
+COARSE_ONLY_PAST = 2
 LOGIC = spice.ROOT / "circuit/tdc_logic_cosim.sp"
 CHUNKS = 2
 
@@ -43,6 +46,15 @@ def plan(t_c_ps):
     return alternate(first, second)
 
 
+def coarse_only(periods, t_c_ps):
+    """Indices of the periods that only have to read full scale with ovr: no
+    stop in the window, or one well past the end tap. They run without the
+    fine grid, and their tap times do not enter t_unr and t_ovr."""
+    beyond = (10.5 + COARSE_ONLY_PAST) * t_c_ps
+    return {k for k, period in enumerate(periods)
+            if period.kind in ("none", "before") or (period.kind == "single" and period.interval_ps >= beyond)}
+
+
 def control(periods, supply):
     half = supply / 2
     lines = [converter.tran(periods)]
@@ -58,9 +70,10 @@ def control(periods, supply):
     return lines
 
 
-def convert(folder, name, periods, code, supply):
+def convert(folder, name, periods, code, supply, idle=()):
     """One ngspice run over periods; returns a record for each period."""
-    text = converter.deck(f"transfer: {name}, logic in the loop", periods, code, folder, LOGIC, control(periods, supply))
+    text = converter.deck(f"transfer: {name}, logic in the loop", periods, code, folder, LOGIC, control(periods, supply),
+                          idle=idle)
     found = spice.values(spice.run(text, folder, name))
     records = []
     for k, period in enumerate(periods):
@@ -68,6 +81,7 @@ def convert(folder, name, periods, code, supply):
         interval = edges = None
         if period.kind in ("dco", "single"):
             interval = (spice.figure(found, f"stop{k}") - spice.figure(found, f"ref{k}")) * 1e12
+        if period.kind in ("dco", "single") and k not in idle:
             level = spice.figure(found, f"level{k}")
             edges = (interval - (level - spice.figure(found, f"tap0_{k}")) * 1e12,
                      interval - (level - spice.figure(found, f"tap12_{k}")) * 1e12)
@@ -79,10 +93,12 @@ def measure(folder, code, t_c_ps):
     """The plan's periods, dealt round-robin to CHUNKS runs that go in parallel,
     each from its own reset."""
     periods = plan(t_c_ps)
+    idle = coarse_only(periods, t_c_ps)
     supply = spice.vdd()
     chunks = [list(range(len(periods)))[n::CHUNKS] for n in range(CHUNKS)]
     with concurrent.futures.ThreadPoolExecutor(CHUNKS) as pool:
-        jobs = [pool.submit(convert, folder / f"part{n}", f"part{n}", [periods[k] for k in chunk], code, supply)
+        jobs = [pool.submit(convert, folder / f"part{n}", f"part{n}", [periods[k] for k in chunk], code, supply,
+                            {index for index, k in enumerate(chunk) if k in idle})
                 for n, chunk in enumerate(chunks)]
         parts = [job.result() for job in jobs]
     records = [None] * len(periods)

@@ -41,6 +41,7 @@ RESIDUE_FALL = 4.0
 SF_BASE = 1.0
 SF_STEP = 0.1
 EDGE = 0.04
+MAX_STEP_PS = 5
 
 
 # ------------------------------------------------------------------------------
@@ -168,7 +169,7 @@ def deck(header, netlist):
               "cwa residue_a 0 5f", "cwb residue_b 0 5f", "",
               ".control", "set num_threads=1",
               "save v(vdd) v(stop_residue) v(residue_a) v(residue_b) i(vtree) " + taps + " tap12",
-              f"tran 1p {end * 1e9:.3f}n 0 2p",
+              f"tran 1p {end * 1e9:.3f}n 0 {MAX_STEP_PS}p",
               "let half = v(vdd)[0] / 2", "let vdd_level = v(vdd)[0]", "print vdd_level", "let low20 = v(vdd)[0] * 0.2", "let high80 = v(vdd)[0] * 0.8",
               f"meas tran t_first0 when v(tap0)=$&half rise=1 td={SLOT:.4e}",
               f"meas tran t_first12 when v(tap12)=$&half rise=1 td={SLOT:.4e}",

@@ -374,8 +374,8 @@ def run(folder, tail=(), name="trim"):
     """Run the chains, then the search, in folder; returns (Trim, log text of
     the search). tail is run in the search session."""
     Path(folder).mkdir(parents=True, exist_ok=True)
-    delays = stages(spice.values(spice.run(chains_deck(folder), folder, f"{name}_chains")))
-    text = spice.run(deck(folder, tail=tail, delays=delays), folder, name)
+    delays = stages(spice.values(spice.run_shared(chains_deck(folder), folder, f"{name}_chains")))
+    text = spice.run_shared(deck(folder, tail=tail, delays=delays), folder, name)
     found = spice.values(text)
     return read(found), text
 

@@ -142,3 +142,14 @@ def test_coarse_step_spans_twelve_taps():
     assert transfer.coarse_step(-113.0, 643.0) == pytest.approx(63.0)
     with pytest.raises(ValueError):
         transfer.coarse_step(643.0, -113.0)
+
+
+def test_only_periods_past_the_end_tap_or_without_a_stop_skip_the_grid(monkeypatch):
+    from tdc import transfer
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    periods = transfer.plan(60.0)
+    idle = transfer.coarse_only(periods, 60.0)
+    kinds = sorted((periods[k].kind, periods[k].interval_ps) for k in idle)
+    assert kinds == [("before", 0.0), ("none", 0.0), ("single", 750.0), ("single", 990.0),
+                     ("single", 1230.0), ("single", 1530.0)]
+    assert not transfer.coarse_only(periods, 120.0) & {k for k, p in enumerate(periods) if p.kind == "single" and p.interval_ps < 1500}

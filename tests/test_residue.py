@@ -132,14 +132,13 @@ def test_figures_average_and_flag_the_lowest_level(lows):
         found[f"k{k}_low"] = [low]
         found[f"k{k}_tap0_second"] = [0.5e-9 + 1.1e-9]
     found["front_conv"] = [-40e-6]
-    found["front_pd"] = [-0.2e-6]
     values = residue.figures(found, 2, SUPPLY)
     assert values["offset_ps"] == pytest.approx(1.5)
     assert values["offset_lsb"] == pytest.approx(0.4)
     assert values["offset_lsb_spread"] == pytest.approx(0.8)
     assert values["residue_low_mv"] == pytest.approx(-90.0)
     assert values["front_idd_ua"] == pytest.approx(40.0)
-    assert values["front_pd_ua"] == pytest.approx(0.2)
+    assert "front_pd_ua" not in values
     assert values["w2_ps"] == pytest.approx(1100.0)
 
 

@@ -85,11 +85,27 @@ def test_nominal_gain_is_the_searched_gain_of_the_held_code():
 
 def test_nominal_deck_switches_mismatch_off_after_the_header(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
-    header.write_text(".lib kit tt_mm\n")
+    header.write_text(".lib kit tt_mm\n.option seed=3 \n.temp 27\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     lines = ta_mismatch.nominal_deck(tmp_path).splitlines()
-    place = lines.index(f".include {header}")
-    assert lines[place + 1] == ta_mismatch.NOMINAL
+    copy = tmp_path / "header_nominal.spice"
+    assert f".include {copy}" in lines and f".include {header}" not in lines
+    assert copy.read_text().splitlines() == [".lib kit tt_mm", ".temp 27", ta_mismatch.NOMINAL]
+
+
+def test_nominal_decks_of_two_samples_are_the_same_run(tmp_path, monkeypatch):
+    decks = []
+    for seed in (1, 2):
+        folder = tmp_path / f"sample_{seed}"
+        folder.mkdir()
+        header = folder / "header.spice"
+        header.write_text(f"* tt sample {seed}\n.lib kit tt_mm\n.option seed={seed}\n")
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        netlist = folder / "cells.spice"
+        netlist.write_text(".subckt cell a b\n.ends cell\n")
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        decks.append(spice.expanded(ta_mismatch.nominal_deck(folder)))
+    assert decks[0] == decks[1]
 
 
 def test_sample_deck_holds_the_code_and_keeps_mismatch(tmp_path, monkeypatch):
@@ -141,6 +157,7 @@ def test_nominal_deck_takes_a_given_header(tmp_path):
     header = tmp_path / "seed_header.spice"
     header.write_text(".lib kit tt_mm\n")
     lines = ta_mismatch.nominal_deck(tmp_path, header).splitlines()
-    place = lines.index(f".include {header}")
-    assert lines[place + 1] == ta_mismatch.NOMINAL
+    copy = tmp_path / "header_nominal.spice"
+    assert f".include {copy}" in lines
+    assert copy.read_text().splitlines() == [".lib kit tt_mm", ta_mismatch.NOMINAL]
     assert sum(line.startswith(".include") and "header" in line for line in lines) == 1

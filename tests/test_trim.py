@@ -184,3 +184,15 @@ def test_swapped_stage_delays_fail():
         trim.stages({"trim_t_c": [33e-12], "trim_t_f": [65e-12]})
     with pytest.raises(spice.SimulationError):
         trim.stages({"trim_t_c": [65e-12]})
+
+
+def test_sweep_deck_holds_the_found_code_and_no_search(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib kit tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    result = trim.Trim(code=37, t_c=65.384e-12, t_f=33.1e-12, target=8.1)
+    text = ta.sweep_deck(tmp_path, result)
+    assert "let code = 37" in text and "let t_c = 6.538400e-11" in text
+    assert "binary search" not in text and "trim_trial" not in text
+    assert text.count("print sweep_x") == len(ta.POINTS)
+    assert f"tran {ta.STEP} " in text

@@ -81,7 +81,8 @@ bench on a copy of the tree holding the trial, not from a CI run.
    and leave t_unr and t_ovr to the others. The residue bench ends after
    its last conversion, and the power-down current is read in the first
    held period. The tree bench takes a 5 ps largest step in place of 2 ps.
-   Single-corner runs gave the same figures where the deck was shared or
+   Single-corner schematic runs (`signoff sim signoff/tdc.toml`, one bench
+   and corner each) gave the same figures where the deck was shared or
    unchanged (ta at ss_cold, ta_mismatch samples 1 to 3, residue at ss_hot,
    transfer at tt and ss_cold to 0.2 ps in t_ovr), fit_err 1.271 LSB in
    place of 1.216 at ff_cold, pd current 1.763 uA in place of 1.736 uA at

@@ -96,8 +96,8 @@ def figures(found, spans):
 
 def main():
     folder = spice.run_folder("build/power")
-    # pd is high from the start, so the operating point is already the held
-    # state, the first period is the one measured, and no period needs the grid
+    # pd is high from the start, so the first period is already held and is
+    # the one measured, and no period needs the grid
     runs = {"pd": ([Period("dco", 100.0)] * PD_PERIODS, "{vdd}", {"pd": window(0, PD_PERIODS - 2)}, PD_PERIODS - 2,
                    range(PD_PERIODS))}
     if spice.corner() == "tt":

@@ -44,7 +44,8 @@ CROSSINGS = {
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf|failed)\b", re.M)
 ERROR = re.compile(r"^(Error|ERROR|.*[Ff]atal|.*singular matrix|.*[Tt]imestep too small|.*simulation\(s\) aborted).*$", re.M)
-INCLUDE = re.compile(r"(?m)^\.include\s+(\S+)[ \t]*$")
+INCLUDE = re.compile(r"""(?mi)^\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))[ \t]*$""")
+LIBRARY = re.compile(r"""(?mi)^\.lib\s+["']?([^"'\s]+)""")
 FAILED = re.compile(r"^\s*(?:Error: measure\s+)?(\w+)\s*(?:=\s*failed|.*: measure .*fail)", re.M)
 
 
@@ -131,7 +132,7 @@ def expanded(text, base=".", within=()):
     file's text and comment lines dropped. Kit files stay as their paths. A
     relative path is taken from base, the folder of the including file."""
     def insert(match):
-        path = (Path(base) / match[1]).resolve()
+        path = (Path(base) / (match[1] or match[2] or match[3])).resolve()
         if path.is_relative_to(KIT_ROOT.resolve()):
             return match[0]
         if path in within:
@@ -140,6 +141,9 @@ def expanded(text, base=".", within=()):
             raise SimulationError(f"included file {path} is missing")
         return expanded(path.read_text(), path.parent, within + (path,))
     kept = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
+    for library in LIBRARY.findall(kept):
+        if not (Path(base) / library).resolve().is_relative_to(KIT_ROOT.resolve()):
+            raise SimulationError(f"a deck that reads {library} by .lib cannot be shared")
     return INCLUDE.sub(insert, kept)
 
 

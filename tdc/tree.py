@@ -41,6 +41,8 @@ RESIDUE_FALL = 4.0
 SF_BASE = 1.0
 SF_STEP = 0.1
 EDGE = 0.04
+# 5 ps kept every path offset within 0.02 LSB of a 2 ps step in samples 1
+# and 2 at tt, in half the time
 MAX_STEP_PS = 5
 
 

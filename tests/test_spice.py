@@ -77,3 +77,26 @@ def test_relative_include_is_read_from_the_including_folder(tmp_path):
     (tmp_path / "cells" / "outer.spice").write_text(".include inner.spice\n")
     text = spice.expanded(".include cells/outer.spice\n", tmp_path)
     assert text.strip() == "c1 a 0 1f"
+
+
+@pytest.mark.parametrize("line", ['.include "{path}"', ".include '{path}'", ".INCLUDE {path}"])
+def test_quoted_or_upper_case_include_is_expanded(tmp_path, line):
+    inner = tmp_path / "cell.sp"
+    inner.write_text("c1 a 0 1f\n")
+    assert spice.expanded(line.format(path=inner) + "\n").strip() == "c1 a 0 1f"
+
+
+def test_include_of_a_changed_file_in_the_header_changes_the_key(tmp_path):
+    inner = tmp_path / "cell.sp"
+    header = tmp_path / "header.spice"
+    header.write_text(f'.include "{inner}"\n')
+    inner.write_text("c1 a 0 1f\n")
+    first = spice.expanded(f".include {header}\n")
+    inner.write_text("c1 a 0 2f\n")
+    assert spice.expanded(f".include {header}\n") != first
+
+
+def test_library_outside_the_kit_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.expanded(f".lib {tmp_path / 'models.lib'} tt\n")
+    assert spice.expanded(f".lib {spice.KIT_LIB} tt\n").strip() == f".lib {spice.KIT_LIB} tt"

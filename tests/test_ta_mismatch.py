@@ -99,7 +99,7 @@ def test_nominal_decks_of_two_samples_are_the_same_run(tmp_path, monkeypatch):
         folder = tmp_path / f"sample_{seed}"
         folder.mkdir()
         header = folder / "header.spice"
-        header.write_text(f"* tt sample {seed}\n.lib kit tt_mm\n.option seed={seed}\n")
+        header.write_text(f"* tt sample {seed}\n.lib {spice.KIT_LIB} tt_mm\n.option seed={seed}\n")
         monkeypatch.setenv("SIGNOFF_HEADER", str(header))
         netlist = folder / "cells.spice"
         netlist.write_text(".subckt cell a b\n.ends cell\n")

@@ -61,7 +61,7 @@ bench on a copy of the tree holding the trial, not from a CI run.
    run kept all node vectors (3 GB after a few periods), and the kit's device
    models take about 0.8 MB for each transistor, 2.1 GB for the converter and
    3.8 GB with the logic as kit cells. Fix: the decks save only the probed
-   nodes, the benches start at most two runs, and CI runs three benches at a
+   nodes, the benches start at most two runs, and CI runs two benches at a
    time.
 
 6. Run folders given as relative paths broke by-hand runs, because ngspice
@@ -90,7 +90,11 @@ bench on a copy of the tree holding the trial, not from a CI run.
    and 2 at half the time. A PWL grid of 2 ps on the timed part of each
    tree slot and 20 ps elsewhere ran 1.7 times slower than the plain 2 ps
    step, and removing the grid from the residue bench's settling and
-   power-down periods saved nothing, so neither is used.
+   power-down periods saved nothing, so neither is used. The next clean-clone
+   CI still used 2.66 CPU hours with three benches at a time: the same
+   residue deck took 283 s there against 208 s beside fewer runs, so up to
+   six runs on the 8 cores cost about a quarter more CPU time each. CI now
+   runs two benches at a time.
 
 3. Time amplifier
 =================

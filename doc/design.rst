@@ -179,7 +179,7 @@ levels toggle on every path whose tap leads the stop. The fine line's 35
 stages and 12 replica stages hold about 44 uA at the present fine step.
 
 The power-down current is allotted 2 uA to the analog core and 1.5 uA to the
-logic at ff_hot. The power bench measured 0.55 uA and 1.18 uA there, with
+logic at ff_hot. The power bench measured 0.55 uA and 1.21 uA there, with
 the logic as the kit's cell netlists without junction areas or wiring, so
 the logic's figure is a lower bound.
 

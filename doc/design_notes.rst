@@ -94,7 +94,8 @@ bench on a copy of the tree holding the trial, not from a CI run.
    CI still used 2.66 CPU hours with three benches at a time: the same
    residue deck took 283 s there against 208 s beside fewer runs, so up to
    six runs on the 8 cores cost about a quarter more CPU time each. CI now
-   runs two benches at a time.
+   runs two benches at a time, and its clean-clone run on commit 34f49b9
+   used 2.43 CPU hours in `signoff run`.
 
 3. Time amplifier
 =================

@@ -38,15 +38,15 @@ model.
 |---|---|---|---|
 | input range, counted from 0 ps | 748 ps (worst 551 ps at ff_cold) | at least 420 ps | transfer, every corner |
 | mean LSB | 4.10 ps (worst 5.68 ps at ss_hot) | at most 8 ps (stretch 4 ps at tt, missed) | transfer, every corner |
-| largest distance from the fitted line | 0.69 LSB (1.22 at ff_cold, 1.12 at ss_hot, 0.66 at ff_hot, 3.25 at ss_cold, unmet) | at most 3 LSB | transfer, every corner |
-| codes per coarse step | 15.96 (15.93 to 16.38) | 16 when trimmed | transfer, every corner |
+| largest distance from the fitted line | 0.69 LSB (1.27 at ff_cold, 1.12 at ss_hot, 0.66 at ff_hot, 3.25 at ss_cold, unmet) | at most 3 LSB | transfer, every corner |
+| codes per coarse step | 15.96 (15.93 to 16.37) | 16 when trimmed | transfer, every corner |
 | residue offset at the amplifier inputs | 1.52 LSB (-0.08 to 3.28) | within +-4 LSB | residue, every corner |
 | lowest level of stop_residue | -75 mV (worst -89 mV at ss_cold) | at least -100 mV | residue, every corner |
 | amplifier gain error over +-0.6 t_c, extracted core | 1.92 % (worst 2.88 % at ff_cold) | at most 5 % | ta in signoff/ta_core.toml, every corner |
 | amplifier alpha, tau, gain, trim code, extracted core | 237 ps (3.63 t_c), 965 ps, 8.20, 37 | | ta in signoff/ta_core.toml, tt |
 | amplifier gain error, schematic core | 3.28 % (worst 3.94 % at ss_cold) | | ta, every corner |
 | wake-up from pd to the first valid code | 78.2 ns (78.2 to 78.3) | at most 100 ns | wakeup, every corner |
-| power-down current, logic's share a lower bound | 0.96 uA (worst 1.74 uA at ff_hot) | at most 5 uA | power, every corner |
+| power-down current, logic's share a lower bound | 0.98 uA (worst 1.76 uA at ff_hot) | at most 5 uA | power, every corner |
 | supply current at 32 MHz, schematic amplifier core, logic's share a lower bound | 399.6 uA | at most 400 uA | power, tt |
 | supply current at 32 MHz, drawn amplifier core as extracted (the one on the chip), logic's share a lower bound | 418.0 uA, of which the amplifier 92.8 uA (unmet) | at most 400 uA | power, tt, `signoff sim signoff/tdc.toml power --corner tt` on a copy with the extraction |
 | arbiter miss rate | 1.2e-15 (worst 1.2e-14 at ff_hot) | at most 1e-12 | arbiter, every corner |
@@ -69,34 +69,36 @@ is a lower bound.
 
 ## CI time
 
-The final clean-clone CI run (`.ci/run` with an empty HOME, commit 7495e82;
-the later commit changes only this section) passed in 55.8 minutes of wall
-time on this 8-core machine. `signoff run -j 3` took 370 s of wall time and
-925 s of user time for signoff/ta_core.toml (SIGNOFF PASS) and 2898 s of wall
-time and 10185 s of user time for signoff/tdc.toml (SIGNOFF OPEN, only pending
-rows failing): 3.09 CPU hours in all, over the budget of 2.5 hours. The table
-gives the wall time of each bench at each corner, or of each mismatch sample
-at tt, in seconds, from the run folders' file times of that run. Transfer,
-wakeup and power at tt start two ngspice runs at once, so their CPU time is up
-to twice the figure.
+The final clean-clone CI run (`.ci/run`, commit 34f49b9; the later commit
+changes only documents) passed in 65.4 minutes of wall time on this 8-core
+machine. `signoff run -j 2` took 511 s of wall time and 849 s of user time
+for signoff/ta_core.toml (SIGNOFF PASS) and 3333 s of wall time and 7916 s of
+user time for signoff/tdc.toml (SIGNOFF OPEN, only pending rows failing):
+2.43 CPU hours in all, within the budget of 2.5 hours. The table gives the
+wall time of each bench at each corner, or of each mismatch sample at tt, in
+seconds, from the run folders' file times of that run. Transfer at every
+corner and wakeup and power at tt start two ngspice runs at once, so their CPU
+time is up to twice the figure. The trim search of transfer, ta and power at
+a corner, and the nominal search of the ta_mismatch samples, run once and are
+shared (design notes, section 2, item 7).
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | time-out |
 |---|---|---|---|---|---|---|
-| transfer | 405 | 396 | 409 | 421 | 327 | 3600 |
-| wakeup | 145 | 159 | 161 | 187 | 154 | 2400 |
-| power | 1126 | 148 | 136 | 159 | 137 | 2400 |
-| ta | 174 | 187 | 158 | 143 | 137 | 1200 |
-| ta, extracted core (ta_core.toml) | 184 | 210 | 199 | 164 | 167 | 1200 |
-| residue | 248 | 253 | 245 | 255 | 233 | 720 |
-| arbiter | 57 | 58 | 62 | 65 | 66 | 600 |
-| stage | 13 | 14 | 13 | 10 | 11 | 1800 |
+| transfer | 308 | 311 | 290 | 352 | 311 | 3600 |
+| wakeup | 144 | 154 | 147 | 171 | 127 | 2400 |
+| power | 1028 | 104 | 108 | 121 | 99 | 2400 |
+| ta | 85 | 99 | 94 | 87 | 88 | 1200 |
+| ta, extracted core (ta_core.toml) | 173 | 185 | 169 | 156 | 166 | 1200 |
+| residue | 273 | 267 | 202 | 248 | 199 | 720 |
+| arbiter | 62 | 69 | 58 | 63 | 61 | 600 |
+| stage | 11 | 11 | 10 | 12 | 11 | 1800 |
 
 | bench, 8 samples at tt | each sample | time-out |
 |---|---|---|
-| ta_mismatch | 55 to 65 | 1200 |
-| tree | 115 to 131 | 600 |
-| mismatch | 24 to 33 | 600 |
-| residue_pair | 1 | 300 |
+| ta_mismatch | 61 for the first, 6 to 8 for the others | 1200 |
+| tree | 53 to 62 | 600 |
+| mismatch | 25 to 31 | 600 |
+| residue_pair | 1 to 2 | 300 |
 
 ## Use
 
